@@ -1,0 +1,38 @@
+# Pembroke-Pulse build and test targets
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+YOSYS    ?= yosys
+
+# Conversion logic
+LOGIC_RTL   := rtl/pfm_logic.sv
+LOGIC_BUILD := build/logic
+
+.PHONY: logic logic-test reset-test logic-synth
+
+logic: $(LOGIC_BUILD)/pfm_logic_cosim.vvp $(LOGIC_BUILD)/pfm_logic_cosim.spice
+
+$(LOGIC_BUILD)/pfm_logic_cosim.vvp: rtl/pfm_logic_cosim.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s pfm_logic_cosim -o $@ $^
+
+# Write the stamp that the co-simulation include checks for
+$(LOGIC_BUILD)/pfm_logic_cosim.spice: $(LOGIC_BUILD)/pfm_logic_cosim.vvp
+	echo '* pfm_logic_cosim.vvp is built beside this file' > $@
+
+$(LOGIC_BUILD)/%_tb.vvp: tests/rtl/%_tb.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s $*_tb -o $@ $^
+
+logic-test: $(LOGIC_BUILD)/pfm_logic_tb.vvp
+	$(VVP) -n $<
+
+reset-test: $(LOGIC_BUILD)/pfm_logic_reset_tb.vvp
+	$(VVP) -n $<
+
+# Synthesise generically and refuse any latch
+logic-synth: $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)
+	$(YOSYS) -q -l $(LOGIC_BUILD)/pfm_logic_synth.log \
+	  -p "read_slang $(LOGIC_RTL); synth -top pfm_logic; select -assert-none t:*latch* t:*LATCH* t:\$$sr t:\$$_SR_*; tee -o $(LOGIC_BUILD)/pfm_logic_stat.txt stat"
+	@grep -E '^ +[0-9]+ +cells' $(LOGIC_BUILD)/pfm_logic_stat.txt

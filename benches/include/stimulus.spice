@@ -1,0 +1,21 @@
+* Bench sources for the macro pins
+* VINP and VINN come from .param vinp and vinn in the deck, through 50 ohm.
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* IBIAS as 10 uA in parallel with 1 MOhm
+ibias vdda ibias 10u
+ribias vdda ibias 1meg
+
+* VTHR through 1 kOhm
+vthr vthr0 0 0.3
+rthr vthr0 vthr 1k
+
+vinp vinp0 0 {vinp}
+rinp vinp0 vinp 50
+vinn vinn0 0 {vinn}
+rinn vinn0 vinn 50
+
+* 500 MHz clock, 50 ps edges, 50 ohm
+vclk clk0 0 pulse(0 {vddd} 1n 50p 50p 950p 2n)
+rclk clk0 clk 50

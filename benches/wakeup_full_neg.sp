@@ -1,0 +1,11 @@
+Wake-up at -100 % of full scale
+.include cells/loop.spice
+.include cells/loops.spice
+.include cells/core.spice
+.include benches/include/logic_cosim.spice
+.include benches/include/macro.spice
+
+.param vinp=0.3 vinn=0.6
+.include benches/include/stimulus.spice
+.include benches/include/wakeup_run.spice
+.end

@@ -1,0 +1,21 @@
+# Design failures
+
+Each entry gives what failed, why, and what was changed. Figures name the run that showed them.
+
+## Wide single-finger devices lost most of their current
+The first comparator drew 57 uA instead of 250 uA, and the loop fired in bursts of four or five pulses with 9 ns of comparator delay. A PSP device of sg13_lv_pmos wider than about 10 um in one finger carries far less current than its width says (an 80 um PMOS gave a quarter of ten 8 um devices in a DC sweep at tt). Every device wider than 8 um now has `ng` fingers of 5 um or less.
+
+## Operating point failed at ss_cold
+At ss_cold the DC operating point of a loop with its bias failed: gmin and source stepping ended in NaN inside the rppd (r3_cmc) devices. The transient benches now use KLU with `abstol=1e-10 vntol=1e-5`, which converged at every corner. The noise bench keeps the default solver, because KLU breaks `.noise`.
+
+## Starved line too slow at ss_cold
+With 0.3/0.6 um switches and 2/4 um starving devices mirrored 1:1, the line could not go below 2.35 ns at ss_cold, above one period even at the highest current. The switches and starving devices were doubled and the starving devices now mirror the bias diodes 2:1, and the DAC floor was lowered from 10 to 6 uA so that the fast corner still reaches 1.25 Ts. The replica sweep at code 0 and 127 then gives 1.82 to 3.88 ns at ss_cold, 1.16 to 2.87 ns at tt and 0.88 to 2.77 ns at ff_hot. Two budgets of the plan are still missed: the shortest delay at ss_cold is 0.91 Ts instead of 0.8 Ts, and near Ts the LSB is 2.3 % of Ts at ff_hot instead of 1.5 %. The intrinsic delay of 15 starved stages at 1.08 V and -40 C sets the first, and the linear current DAC with delay in proportion to 1/I sets the second. T_p then lands within 1.00 to 1.023 Ts after calibration at ff_hot, inside the window that gives 55 dB or more in an ideal loop.
+
+## Comparator noise
+The first comparator (40 um input pair, 0.25 um long, 4/0.5 um loads) gave 27 nV/rtHz of differential input noise through 1 + jwRC, and 32 nV/rtHz in all (noise bench, tt). Its input pair ran at gm/Id of 12.7 and its 1/f corner was above 1 MHz. The pair is now 120/0.35 um with a 300 uA tail and 6/0.5 um loads, which gives 19 nV/rtHz from the comparator and 25.8 to 26.4 nV/rtHz in all at the three corners.
+
+## Dump node level
+The dump follower first held the dump node at 0.41 V against about 0.3 V at X, so each switch edge moved the sink drain by about 0.1 V. With a 10 kOhm bias resistor the node fell to 0.2 V and the sink left saturation, which raised the gate-line step to 3.9 mV and the charge error to 1.8 % (sink_kick, tt). A 15 kOhm resistor puts the node at 0.22 to 0.34 V. The charge per pulse then matches I T_p within 0.01 % at tt but misses the 1 % goal at ss_cold (2.7 %) and ff_hot (1.8 %), and the gate line still moves by 2.1 to 2.9 mV during the +90 % burst against a 1 mV budget. The charge per pulse of the N sink with P running at the +90 % rate stays within 0.7 % of its isolated value at every corner, which is what the converter depends on.
+
+## Nested include of the logic build stamp
+The co-simulation include named its build stamp by a path relative to the run folder. The sign-off tool resolves every nested include from the project root, so it refused the deck. The stamp is now included from the project root, and only the d_cosim model argument, which ngspice reads at run time, stays relative to the run folder.
