@@ -1,5 +1,8 @@
 # Pembroke-Pulse build and test targets
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
@@ -36,3 +39,32 @@ logic-synth: $(LOGIC_RTL)
 	$(YOSYS) -q -l $(LOGIC_BUILD)/pfm_logic_synth.log \
 	  -p "read_slang $(LOGIC_RTL); synth -top pfm_logic; select -assert-none t:*latch* t:*LATCH* t:\$$sr t:\$$_SR_*; tee -o $(LOGIC_BUILD)/pfm_logic_stat.txt stat"
 	@grep -E '^ +[0-9]+ +cells' $(LOGIC_BUILD)/pfm_logic_stat.txt
+
+# Converter runs and sign-off
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/pembroke_pulse.toml
+
+.PHONY: setup typical unit-test test signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# Run the converter at the typical corner: five DC levels and one conversion
+typical: logic
+	$(SIGNOFF) sim $(CONFIG) dc_levels --corner tt
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+unit-test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Run every configuration whole, print what is still open, and fail on SIGNOFF FAIL
+signoff: logic
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff: $$config"; \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: logic unit-test reset-test logic-test signoff

@@ -17,8 +17,8 @@ Xmacro vinp vinn vthr ibias clk pd dout0 dout1 dout2 dout3 dout4 dvalid vdda vdd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) i(vdda) i(vddd) v(dvalid) v(vdda)
+save v(clk) i(vdda) i(vddd) i(v.xmacro.vlogic) v(dvalid) v(vdda)
 tran 20p 300n 0 20p
-wrdata active.txt v(clk) i(vdda) i(vddd) v(dvalid) v(vdda)
+wrdata active.txt v(clk) i(vdda) i(vddd) i(v.xmacro.vlogic) v(dvalid) v(vdda)
 .endc
 .end

@@ -16,35 +16,4 @@ Xsn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15
 Xpower pd clk clk_g rst_n ld0 ld1 ld2 ld3 ld4 ldv dout0 dout1 dout2 dout3 dout4 dvalid
 + vddd vddd_sw vss power
 
-* tap wires from the isolation inverters to the samplers (leave when drawn)
-Cwp1 op1 vss 4f
-Cwp2 op2 vss 4f
-Cwp3 op3 vss 4f
-Cwp4 op4 vss 4f
-Cwp5 op5 vss 4f
-Cwp6 op6 vss 4f
-Cwp7 op7 vss 4f
-Cwp8 op8 vss 4f
-Cwp9 op9 vss 4f
-Cwp10 op10 vss 4f
-Cwp11 op11 vss 4f
-Cwp12 op12 vss 4f
-Cwp13 op13 vss 4f
-Cwp14 op14 vss 4f
-Cwp15 op15 vss 4f
-Cwn1 on1 vss 4f
-Cwn2 on2 vss 4f
-Cwn3 on3 vss 4f
-Cwn4 on4 vss 4f
-Cwn5 on5 vss 4f
-Cwn6 on6 vss 4f
-Cwn7 on7 vss 4f
-Cwn8 on8 vss 4f
-Cwn9 on9 vss 4f
-Cwn10 on10 vss 4f
-Cwn11 on11 vss 4f
-Cwn12 on12 vss 4f
-Cwn13 on13 vss 4f
-Cwn14 on14 vss 4f
-Cwn15 on15 vss 4f
 .ends core

@@ -515,6 +515,23 @@ def test_cli_current(tmp_path):
     assert "--negate" in done.stderr and "=" not in done.stdout
 
 
+def test_cli_current_leaves_out_an_ammeter(tmp_path):
+    t = time_axis(50.5 * NS)
+    edges = 1 * NS + PERIOD * np.arange(25)
+    path = tmp_path / "current.txt"
+    write_waves(path, {"time": t, "v(clk)": pulses(t, edges, PERIOD / 2),
+                       "i(vdda)": np.full_like(t, -2e-6), "i(vddd)": np.full_like(t, -1.5e-6),
+                       "i(vlogic)": np.full_like(t, 0.5e-6), "i(vback)": np.full_like(t, -0.5e-6)})
+    common = ["--clk", "v(clk)", "--supply", "i(vdda)", "--supply", "i(vddd)", "--negate", "--level", LEVEL]
+    done = run_tool("current", path, *common, "--less", "i(vlogic)")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["idd_ua"] == pytest.approx(3.0, rel=1e-5)
+
+    done = run_tool("current", path, *common, "--less", "i(vback)")
+    assert done.returncode != 0
+    assert "into it" in done.stderr and "=" not in done.stdout
+
+
 @pytest.mark.parametrize("change, reason", [
     (["--p", "v(absent)"], "not in"),
     (["--t0", "300n"], "window"),

@@ -481,6 +481,16 @@ def _run_current(args):
             raise MeasureError(f"{name} averages {mean * 1e6:.4f} uA, so it delivers no current; "
                                "an ngspice source current is negative when delivering (use --negate)")
         total += mean
+    # Read left-out currents as the ammeters give them, positive into the load.
+    for name in args.less or []:
+        mean = cycle_mean_current(time, waves[name], clk, args.level, args.t0, args.t1)
+        _note(f"less {name} {mean * 1e6:.4f} uA over whole clock cycles")
+        if mean < 0:
+            raise MeasureError(f"{name} averages {mean * 1e6:.4f} uA out of its load; "
+                               "a left-out current must flow into it")
+        total -= mean
+    if total <= 0:
+        raise MeasureError(f"the supplies less the left-out currents average {total * 1e6:.4f} uA")
     figures = [(args.name, total * 1e6)]
     if args.vdd is not None:
         figures.append(("power_mw", total * args.vdd * 1e3))
@@ -523,6 +533,7 @@ def _parser():
     current = commands.add_parser("current", help="supply current over whole clock cycles")
     current.add_argument("--clk", required=True)
     current.add_argument("--supply", required=True, action="append", help="current column, repeatable")
+    current.add_argument("--less", action="append", help="an ammeter column (positive into its load) to leave out of the sum, repeatable")
     current.add_argument("--negate", action="store_true", help="flip the sign of source currents")
     current.add_argument("--vdd", type=float, help="supply voltage; adds power_mw")
     current.add_argument("--name", default="idd_ua", help="figure name of the summed current")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Wake-up figures: data-valid time, settling, T_p / Ts, reset against the switched rail
+# Wake-up figures: data-valid time, settling or first codes, T_p / Ts, reset against the switched rail
 
 import argparse
 import os
@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import block_measure as block  # noqa: E402
 import pfm_measure as measure  # noqa: E402
 
-SETTLED = (300e-9, 500e-9)
+SETTLED = (300e-9, 400e-9)
 
 
 def figures(waves, full_scale):
@@ -17,19 +17,21 @@ def figures(waves, full_scale):
     level = 0.5 * float(waves["v(vdda)"][-1])
     pd, clk = waves["v(pd)"], waves["v(clk)"]
     dvalid = waves["v(dvalid)"]
-    bits = [waves[f"v(dout{index})"] for index in range(5)]
     out = {"valid_ns": measure.valid_time(t, pd, dvalid, level)}
     t_valid = measure.crossings(t, dvalid, level)[0]
+    prefix = "xmacro." if full_scale else ""
 
-    # DOUT in the 16 cycles after data-valid against its settled mean
-    early = block.dout_mean(t, clk, bits, level, t_valid, cycles=16)
-    settled = block.dout_mean(t, clk, bits, level, SETTLED[0], t1=SETTLED[1])
-    out["dout_settled_lsb"] = settled
-    out["dout16_error_lsb"] = abs(early - settled)
+    # DOUT in the 16 cycles after data-valid against its settled mean, where the samplers are there
+    if full_scale:
+        bits = [waves[f"v(dout{index})"] for index in range(5)]
+        early = block.dout_mean(t, clk, bits, level, t_valid, cycles=16)
+        settled = block.dout_mean(t, clk, bits, level, SETTLED[0], t1=SETTLED[1])
+        out["dout_settled_lsb"] = settled
+        out["dout16_error_lsb"] = abs(early - settled)
 
     # reset release against the switched rail
-    up = block.rail_up(t, pd, waves["v(xmacro.vddd_sw)"], level)
-    release = measure.crossings(t, waves["v(xmacro.rst_n)"], level)
+    up = block.rail_up(t, pd, waves[f"v({prefix}vddd_sw)"], level)
+    release = measure.crossings(t, waves[f"v({prefix}rst_n)"], level)
     if release.size != 1:
         raise measure.MeasureError(f"rst_n rises {release.size} times")
     release_ns = (release[0] - measure.crossings(t, pd, level, rising=False)[0]) * 1e9
@@ -40,10 +42,10 @@ def figures(waves, full_scale):
         return out
 
     # N-side settling and the calibrated pulse width
-    pulse_n = waves["v(xmacro.pulsen)"]
+    pulse_n = waves["v(pulsen)"]
     settled_n = measure.settled_duty(t, pulse_n, *SETTLED, level)
     out["settle_pct"] = measure.settle_error(t, pulse_n, t_valid, level, settled=settled_n)
-    out["tp_ratio"] = measure.pulse_width_ratio(t, waves["v(xmacro.pulsep)"], clk, level, *SETTLED)
+    out["tp_ratio"] = measure.pulse_width_ratio(t, waves["v(pulsep)"], clk, level, *SETTLED)
     return out
 
 
@@ -51,7 +53,7 @@ def main():
     parser = argparse.ArgumentParser(description="wake-up figures")
     parser.add_argument("--vinp", type=float, required=True)
     parser.add_argument("--vinn", type=float, required=True)
-    parser.add_argument("--full-scale", action="store_true", help="one side never fires: DOUT and timing only")
+    parser.add_argument("--full-scale", action="store_true", help="whole macro at full scale, where one side never fires: DOUT and timing")
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - SNDR falls from 58 dB at T_p = Ts to 46..47 dB at 1.4 Ts, and an uncalibrated line spans more than that over the corners.
+     - high
+     - T_p is calibrated to Ts at every wake-up by a replica line, a phase flip-flop and a 7-bit SAR on the starving DAC.
+     - ``wakeup`` prints ``tp_ratio`` at every corner (row ``calibrated_pulse``). The SNDR sweep over T_p needs the model (*open*).
+   * - R2
+     - 30 sampler flip-flops and the logic on a live supply leak several uA at ff_hot, and a latch clock gate on a running clock draws 6..7 uA.
+     - high
+     - Samplers, replica flip-flop and logic sit on VDDD_SW behind an hv PMOS header. A NAND with PD is the only device on CLK. DOUT and DVALID are isolated on VDDD.
+     - ``powerdown`` at ff_hot with CLK running sums VDDA and VDDD (row ``powerdown_current``). The routed logic as kit SPICE waits for the flow (*open*).
+   * - R3
+     - The comparator noise reaches the input through 1 + jwRC, and ``.noise`` at the loop's DC point never sees the sink on.
+     - high
+     - Tail of 300 uA. ``noise`` combines three ``.noise`` runs and prints each contribution.
+     - ``noise`` at every corner (rows ``noise``, ``rppd_noise``). Model SNDR with and without comparator noise needs the model (*open*).
+   * - R4
+     - A drain-side switch lets the sink fall into triode between pulses and kick the shared gate line.
+     - medium
+     - The sink is steered between X and a dump node held near X by a follower, so it stays saturated.
+     - ``sink_kick`` pulses both sinks with the bias at the +90 % and -90 % rates (rows ``sink_charge``, ``sink_charge_isolated``).
+   * - R5
+     - An open IBIAS pin in power-down leaves the pin undefined, and the gate line slews from 0 V at release.
+     - high
+     - IBIAS flows into its diode in power-down and only VDDA branches are cut. DVALID waits for calibration, settling and the pipeline.
+     - ``wakeup_full_pos`` and ``wakeup_full_neg`` at ss_cold compare DOUT over the 16 cycles after DVALID with the settled mean. ``powerdown`` checks the IBIAS pin against VDDA.
+   * - R6
+     - pulse = in XOR out is always high with 15 inverting taps, so both loops die.
+     - medium
+     - idle = T XOR tap15 and pulse = T XNOR tap15.
+     - ``monostable`` at every corner: pulse low at rest, one pulse and 15 tap toggles per trigger, refiring on a held trigger.
+   * - R7
+     - 0.3 V peak a side contradicts 0.6 Vpp differential and drives N below VTHR.
+     - medium
+     - Each input moves +-0.15 V about 0.45 V.
+     - Every converter bench prints the input levels it applies (``vinp_v``, ``vinn_v``).
+   * - R8
+     - Edges in flight at the window ends give up to 0.44 LSB of code error, and 80 cycles at -90 % hold 2.5 pulse periods.
+     - medium
+     - The conversion window closes at sample instants with no edge in flight. A duty measure with fewer than two whole pulses fails.
+     - ``tests/test_pfm_measure.py`` runs synthetic event trains at 50 random phases (error below 0.01 LSB) and a single-pulse train that must fail.
+   * - R9
+     - Power-up with PD low never resets the logic, so DVALID can read 1 from the first edge.
+     - medium
+     - PD must be high while supplies, IBIAS, VTHR and CLK come up, and reset is released by the always-on domain.
+     - ``make reset-test`` starts with PD high and fails on any unknown output bit from the first edge.
+   * - R10
+     - CI time has no margin.
+     - medium
+     - Loop benches carry the isolation inverters but not the sampler flip-flops. ``dc_levels`` and ``offset`` run both loops at the calibrated code without the replica and logic, which cost twice the loops.
+     - ``dc_levels`` prints its run time, and CI prints its total.
+   * - R11
+     - Wires between blocks are never extracted if only leaf blocks are drawn.
+     - high
+     - The drawn cell will be the core with its wiring, in its own analog configuration.
+     - *open*: the core is not drawn yet.
+   * - S1
+     - Reset released 16 ns after PD falls can run the SAR and DVALID counter on a VDDD_SW rail that needs up to 20 ns.
+     - high
+     - Reset is released on the 16th clock edge after PD falls (32 ns), and the rail is loaded with its real capacitance in the benches.
+     - ``wakeup`` prints the rail-up time and the reset margin (rows ``switched_rail``, ``reset_after_rail``).
+   * - S2
+     - Taps float in power-down when the starving DAC is cut with an edge in flight, and later draw current at mid-rail.
+     - high
+     - In power-down ``bs`` goes to VDDA and ``bsp`` to ground, so every starved stage drives its tap to a rail.
+     - ``powerdown`` enters power-down from conversion with an edge in flight and measures 100 ns later (rows ``powerdown_current``, ``powerdown_from_conversion``).
+   * - S3
+     - The samplers and reset release are clocked by clk_g while the routed logic sees a later clock, so hold and removal paths are unconstrained.
+     - medium
+     - The flow must constrain the sample, ``early`` and ``rst_n`` inputs with minimum and maximum arrival times measured from the sampler, replica and power blocks at each corner, relative to clk_g.
+     - *open*: the OpenROAD flow is not built yet.
