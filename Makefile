@@ -45,7 +45,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pembroke_pulse.toml
 
-.PHONY: setup typical unit-test test signoff
+.PHONY: setup typical unit-test test signoff plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -68,3 +68,7 @@ signoff: logic
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: logic unit-test reset-test logic-test signoff
+
+# Datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) tools/plots.py

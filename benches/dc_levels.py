@@ -17,7 +17,7 @@ WINDOW = 400e-9
 STOP = 516e-9
 
 # Starving code that the calibration settles on at each corner (wakeup bench), so T_p is near Ts
-CODES = {"tt": 110, "ss_cold": 70, "ff_hot": 116}
+CODES = {"tt": 103, "ss_cold": 55, "ff_hot": 111}
 
 CONTROL = """\
 .control

@@ -3,7 +3,7 @@ Noise estimate at mid-scale
 .param vinp=0.45 vinn=0.45
 vpd pd 0 0
 vcode code 0 0
-Xbias ibias ng bp bs bsp nd code code code code code code code pd vdda 0 bias
+Xbias ibias ng bp bs bsp bsr bspr nd code code code code code code code pd vdda 0 bias
 
 * front end alone: resistor noise and the RC transfer
 vfe fein 0 dc 0.45 ac 1
@@ -22,7 +22,7 @@ Xcmp cmpx vthr cmptrig bp pd vdda 0 comparator
 vsk skin 0 dc 0.9 ac 1
 Xskfe skin skx 0 frontend
 vskp skpulse 0 {vdd}
-Xsk skx skpulse ngquiet nd vdda 0 sink
+Xsk skx skpulse ngquiet nd pd vdda 0 sink
 
 * The gate line is shared by P and N and cancels at mid-scale, so the sink sees it through
 * a 1 MOhm, 1 F filter that keeps its DC level and drops its noise.

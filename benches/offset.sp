@@ -3,7 +3,7 @@ Offset at zero input
 
 * zero input; the starving code is the calibrated one of each corner, told apart by its supply
 .param vinp=0.45 vinn=0.45
-.param code={vdd < 1.1 ? 70 : (vdd > 1.3 ? 116 : 110)}
+.param code={vdd < 1.1 ? 55 : (vdd > 1.3 ? 111 : 103)}
 .include benches/include/stimulus.spice
 .include benches/include/pair_run.spice
 

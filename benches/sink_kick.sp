@@ -7,13 +7,13 @@ ibias vdda ibias 10u
 ribias vdda ibias 1meg
 vpd pd 0 0
 vcode code 0 0
-Xbias ibias ng bp bs bsp nd code code code code code code code pd vdda 0 bias
+Xbias ibias ng bp bs bsp bsr bspr nd code code code code code code code pd vdda 0 bias
 
 * X held at 0.3 V by sources that read the sink charge
 vxp xp 0 0.3
 vxn xn 0 0.3
-Xsp xp pulsep ng nd vdda 0 sink
-Xsn xn pulsen ng nd vdda 0 sink
+Xsp xp pulsep ng nd pd vdda 0 sink
+Xsn xn pulsen ng nd pd vdda 0 sink
 
 * P at the +90 % rate (2 ns every 4.2 ns) until 200 ns, then one 40 ns pulse for the static current
 vpp pp0 0 pulse(0 {vdd} 10n 50p 50p 1.95n 4.2n 45)

@@ -1,10 +1,11 @@
 * Starved 15-tap delay line
 .subckt delaystage in out bs bsp vdda vss
-* starving devices twice the bias diodes, wide for headroom at 1.08 V and -40 C
-XMps sp bsp vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+* starving devices twice the bias diodes, wide for headroom at 1.08 V and -40 C; 0.35 um long
+* so that the 45 gates on bs and bsp let the DAC settle within one SAR step
+XMps sp bsp vdda vdda sg13_lv_pmos w=5.6u l=0.35u as=1.62p ad=1.62p ps=11.8u pd=11.8u
 XMp out in sp vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMn out in sn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMns sn bs vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMns sn bs vss vss sg13_lv_nmos w=2.8u l=0.35u as=0.81p ad=0.81p ps=6.18u pd=6.18u
 .ends delaystage
 
 .subckt isolation in out vdda vss

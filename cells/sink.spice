@@ -1,5 +1,5 @@
 * Steered current sink
-.subckt sink x pulse ng nd vdda vss
+.subckt sink x pulse ng nd pd vdda vss
 * 13x the 2u/2u bias diode gives 150 uA at 0.27 V drain, long for 1/f noise and matching
 XM0 d ng vss vss sg13_lv_nmos w=26u l=2u ng=6 as=4.4p ad=4.4p ps=17.2u pd=17.2u
 
@@ -10,7 +10,10 @@ XMip pulseb pulse vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u
 XMin pulseb pulse vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * dump follower: 16.5x the nd diode in the bias, so the dump node sits near 0.3 V like X
-XMf vdda nd dump vss sg13_lv_nmos w=33u l=0.5u ng=8 as=5.38p ad=5.38p ps=21.5u pd=21.5u
+* Its drain switch stacks with it in power-down, where the biased sink holds the dump node at
+* ground and the follower alone would leak 0.2 uA at ff_hot.
+XMfs fdrain pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=3.19p ad=3.19p ps=13.4u pd=13.4u
+XMf fdrain nd dump vss sg13_lv_nmos w=33u l=0.5u ng=8 as=5.38p ad=5.38p ps=21.5u pd=21.5u
 * standing 15 uA keeps the follower on while the sink is on X
 XMs dump ng vss vss sg13_lv_nmos w=3u l=2u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 .ends sink

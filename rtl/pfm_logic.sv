@@ -1,6 +1,6 @@
 // PFM conversion logic
 
-`timescale 1ps / 1ps
+`timescale 10ps / 10ps
 
 module pfm_logic (
   input  logic              clk,
@@ -18,8 +18,8 @@ module pfm_logic (
   // appears on dout right after clock edge k + LATENCY.
   localparam int LATENCY = 3;
 
-  localparam int CAL_CYCLES_PER_BIT = 4;
-  localparam int VALID_CYCLES = 56;
+  localparam int CAL_CYCLES_PER_BIT = 8;
+  localparam int VALID_CYCLES = 68;
   localparam logic [6:0] CODE_MIDSCALE = 7'd64;
 
   localparam int HOLD_WIDTH = $clog2(CAL_CYCLES_PER_BIT);

@@ -1,6 +1,8 @@
 // PFM logic for ngspice co-simulation
 
-`timescale 1ps / 1ps
+// A 10 ps precision lets the Icarus shim absorb the few picoseconds by which ngspice
+// steps back after a rejected time step, which it otherwise reports as an error.
+`timescale 10ps / 10ps
 
 // The clock has its own port because the Icarus shim of d_cosim passes at
 // most 32 bits a port. Listed first, it stands where din[32] would, so the

@@ -3,9 +3,10 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* IBIAS as 10 uA in parallel with 1 MOhm
-ibias vdda ibias 10u
-ribias vdda ibias 1meg
+* IBIAS as 10 uA in parallel with 1 MOhm, from its own supply so that it is not counted as VDDA current
+vbiassup biassup 0 {vdd}
+ibias biassup ibias 10u
+ribias biassup ibias 1meg
 
 * VTHR through 1 kOhm
 vthr vthr0 0 0.3

@@ -6,9 +6,9 @@ module pfm_logic_reset_tb;
 
   localparam real PERIOD_PS = 2000.0;
   localparam int POWER_DOWN_CYCLES = 6;
-  localparam int RELEASE_EDGES = 8;
-  localparam int VALID_CYCLES = 56;
-  localparam int CAL_CYCLES_PER_BIT = 4;
+  localparam int RELEASE_EDGES = 16;
+  localparam int VALID_CYCLES = 68;
+  localparam int CAL_CYCLES_PER_BIT = 8;
   localparam int CAL_END_CYCLE = 1 + 7 * CAL_CYCLES_PER_BIT;
   localparam int RUN_CYCLES = 120;
   localparam int SAMPLER_CLK_TO_Q_PS = 80;

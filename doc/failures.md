@@ -9,7 +9,20 @@ The first comparator drew 57 uA instead of 250 uA, and the loop fired in bursts 
 At ss_cold the DC operating point of a loop with its bias failed: gmin and source stepping ended in NaN inside the rppd (r3_cmc) devices. The transient benches now use KLU with `abstol=1e-10 vntol=1e-5`, which converged at every corner. The noise bench keeps the default solver, because KLU breaks `.noise`.
 
 ## Starved line too slow at ss_cold
-With 0.3/0.6 um switches and 2/4 um starving devices mirrored 1:1, the line could not go below 2.35 ns at ss_cold, above one period even at the highest current. The switches and starving devices were doubled and the starving devices now mirror the bias diodes 2:1, and the DAC floor was lowered from 10 to 6 uA so that the fast corner still reaches 1.25 Ts. The replica sweep at code 0 and 127 then gives 1.82 to 3.88 ns at ss_cold, 1.16 to 2.87 ns at tt and 0.88 to 2.77 ns at ff_hot. Two budgets of the plan are still missed: the shortest delay at ss_cold is 0.91 Ts instead of 0.8 Ts, and near Ts the LSB is 2.3 % of Ts at ff_hot instead of 1.5 %. The intrinsic delay of 15 starved stages at 1.08 V and -40 C sets the first, and the linear current DAC with delay in proportion to 1/I sets the second. T_p then lands within 1.00 to 1.023 Ts after calibration at ff_hot, inside the window that gives 55 dB or more in an ideal loop.
+With 0.3/0.6 um switches and 2/4 um starving devices mirrored 1:1, the line could not go below 2.35 ns at ss_cold, above one period even at the highest current. The switches and starving devices were doubled and the starving devices now mirror the bias diodes 2:1, and the DAC floor was lowered from 10 to 6 uA so that the fast corner still reaches 1.25 Ts.
+
+## Calibration ended at the top of the code range
+In the first whole run the SAR ended with T_p at 1.32 Ts (tt) and 1.38 Ts (ff_hot), although the replica alone, at a fixed code, flipped its phase flip-flop at the right delay. The bias lines bs and bsp carry 45 starving gates and had 0.5 pF of decoupling each, which gave time constants of about 9 and 17 ns against a 4-cycle (8 ns) SAR step, so every trial was judged on the previous code. The decoupling was removed, the starving devices were made 0.35 um long instead of 0.5 um (with the same W/L), and the SAR now holds each trial for 8 cycles. DVALID moved from 56 to 68 cycles after reset release (168 ns after PD falls, against the 200 ns limit and the plan's 160 ns budget). The replica also compared its delay with Ts less the setup time of its flip-flop, which put T_p near 0.95 Ts, so its flip-flop is now clocked through two buffers.
+
+Without decoupling, the edges of the two loop lines then moved bs and bsp while the SAR ran. At ss_cold, where the P loop fires back to back as X settles, the first trial was judged early, the SAR climbed above 1.5 Ts where the phase flip-flop aliases, and T_p ended at 2.1 Ts (wakeup, ss_cold). The replica line now has its own copy of the DAC and bias diodes on the same code, so only its own edges load its bias lines.
+
+The replica sweep (code 0 to 127, replica alone) then gives 1.92 to 4.51 ns at ss_cold, 1.24 to 3.45 ns at tt and 0.97 to 3.36 ns at ff_hot. Two budgets of the plan are missed: the shortest delay at ss_cold is 0.96 Ts instead of at most 0.8 Ts, and near Ts the LSB is 1.8 % of Ts at ff_hot instead of 1.5 %. The intrinsic delay of 15 starved stages at 1.08 V and -40 C sets the first, and the linear current DAC with delay in proportion to 1/I sets the second. The phase flip-flop also aliases for delays outside 0.5 to 1.5 Ts, which the SAR path from mid-code never reaches at any corner.
+
+## Co-simulation time reversal
+Every run with the co-simulated logic was voided by the sign-off tool, because the Icarus shim printed `Error: time reversal` when ngspice stepped back by 1 to 4 ps after a rejected time step. The shim only reports a step back larger than one tick of the simulation precision, so the logic now uses a 10 ps precision. It has no delays of its own, and its bridges add 15 ps.
+
+## Simulation cost
+With the power block, replica and co-simulated logic, two loops ran at 0.94 s per simulated ns (reltol 1e-3), against 0.32 s for the two loops and the bias alone. The power block alone cost 0.14 s per ns with CLK running, because every device is evaluated at every time step that the loops force. The five DC levels and the offset runs therefore carry the two loops and the bias at the starving code that the calibration reaches at each corner (tt 103, ss_cold 55, ff_hot 111), since the mean duty does not depend on T_p to first order. The long benches use reltol 1e-3, which moved the mean duty of a single loop by 0.08 % against 1e-4.
 
 ## Comparator noise
 The first comparator (40 um input pair, 0.25 um long, 4/0.5 um loads) gave 27 nV/rtHz of differential input noise through 1 + jwRC, and 32 nV/rtHz in all (noise bench, tt). Its input pair ran at gm/Id of 12.7 and its 1/f corner was above 1 MHz. The pair is now 120/0.35 um with a 300 uA tail and 6/0.5 um loads, which gives 19 nV/rtHz from the comparator and 25.8 to 26.4 nV/rtHz in all at the three corners.
