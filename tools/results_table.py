@@ -36,8 +36,10 @@ def table(report, rows):
         if item is None:
             lines.append(f"| {name} | {stretch.get(name, 'not measured')} | stretch, gates nothing |")
             continue
-        status = "open: " + item["pending"] if item.get("pending") else item["status"]
-        lines.append(f"| {name} | {item.get('text', '').split('; see ')[0]} | {status} |")
+        if item.get("pending"):
+            lines.append(f"| {name} | not measured | open: {item['pending']} |")
+            continue
+        lines.append(f"| {name} | {item.get('text', '').split('; see ')[0]} | {item['status']} |")
     return "\n".join(lines)
 
 
@@ -47,7 +49,8 @@ def main():
     rows = locked_rows()
     if len(sys.argv) > 1 and sys.argv[1] == "--own":
         listed = set(rows)
-        rows = [item["name"] for item in report["checks"]["spec"]["items"] if item["name"] not in listed]
+        rows = [item["name"] for item in report["checks"]["spec"]["items"]
+                if item["name"] not in listed and "/" not in item["name"]]
     print(table(report, rows))
     return 0
 

@@ -1,4 +1,4 @@
-* Wake-up run: power-down released at 2 ns, 400 ns with the whole macro
+* Wake-up run: power-down released at 2 ns, 340 ns with the whole macro
 vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)
 rpd pd0 pd 50
 
@@ -10,6 +10,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(dvalid) v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(xmacro.vddd_sw) v(xmacro.rst_n) v(vdda) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
-tran 20p 400n 0 20p
+tran 20p 340n 0 20p
 wrdata wakeup.txt v(pd) v(dvalid) v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(xmacro.vddd_sw) v(xmacro.rst_n) v(vdda) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 .endc

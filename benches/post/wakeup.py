@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Wake-up figures: data-valid time, settling or first codes, T_p / Ts, reset against the switched rail
+# The settled values come from the last 100 ns of the record.
 
 import argparse
 import os
@@ -11,12 +12,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import block_measure as block  # noqa: E402
 import pfm_measure as measure  # noqa: E402
 
-SETTLED = (300e-9, 400e-9)
+SETTLED_SPAN = 100e-9
 
 
 def figures(waves, full_scale):
     t = waves["time"]
     level = 0.5 * float(waves["v(vdda)"][-1])
+    settled_window = (t[-1] - SETTLED_SPAN, t[-1])
     pd, clk = waves["v(pd)"], waves["v(clk)"]
     dvalid = waves["v(dvalid)"]
     out = {"valid_ns": measure.valid_time(t, pd, dvalid, level)}
@@ -27,7 +29,7 @@ def figures(waves, full_scale):
     if full_scale:
         bits = [waves[f"v(dout{index})"] for index in range(5)]
         early = block.dout_mean(t, clk, bits, level, t_valid, cycles=16)
-        settled = block.dout_mean(t, clk, bits, level, SETTLED[0], t1=SETTLED[1])
+        settled = block.dout_mean(t, clk, bits, level, settled_window[0], t1=settled_window[1] - 2e-9)
         out["dout_settled_lsb"] = settled
         out["dout16_error_lsb"] = abs(early - settled)
 
@@ -45,9 +47,9 @@ def figures(waves, full_scale):
 
     # N-side settling and the calibrated pulse width
     pulse_n = waves["v(pulsen)"]
-    settled_n = measure.settled_duty(t, pulse_n, *SETTLED, level)
+    settled_n = measure.settled_duty(t, pulse_n, *settled_window, level)
     out["settle_pct"] = measure.settle_error(t, pulse_n, t_valid, level, settled=settled_n)
-    out["tp_ratio"] = measure.pulse_width_ratio(t, waves["v(pulsep)"], clk, level, *SETTLED)
+    out["tp_ratio"] = measure.pulse_width_ratio(t, waves["v(pulsep)"], clk, level, *settled_window)
     code = [float(np.interp(t[-1], t, waves[f"v(code{index})"])) > level for index in range(7)]
     out["calibrated_code"] = sum(bit << index for index, bit in enumerate(code))
     return out
