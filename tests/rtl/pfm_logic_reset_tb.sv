@@ -190,7 +190,7 @@ module pfm_logic_reset_tb;
       for (int hold = 0; hold < CAL_CYCLES_PER_BIT; hold++)
         if (seen_code[1 + (6 - b) * CAL_CYCLES_PER_BIT + hold] != expected_trial(b))
           trace_ok = 1'b0;
-    check("trial codes held 4 cycles a bit", trace_ok);
+    check($sformatf("trial codes held %0d cycles a bit", CAL_CYCLES_PER_BIT), trace_ok);
 
     $display("  final code %0d, delay %.1f ps, one code below %.1f ps",
              code, replica_delay(code), replica_delay(code - 1));
