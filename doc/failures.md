@@ -34,4 +34,4 @@ The dump follower first held the dump node at 0.41 V against about 0.3 V at X, s
 The co-simulation include named its build stamp by a path relative to the run folder. The sign-off tool resolves every nested include from the project root, so it refused the deck. The stamp is now included from the project root, and only the d_cosim model argument, which ngspice reads at run time, stays relative to the run folder.
 
 ## CI time
-`.ci/run` on a fresh clone took 37 minutes on 8 cores (2,212 s of sign-off), over the 35 minutes aimed at. The whole-macro benches cost 1.5 to 2 s per simulated ns, and the two full-scale wake-up runs at ss_cold start about 20 minutes into the run, after the benches of the locked rows, so they set its end. Their runs were cut from 400 to 340 ns for the next run, which is not yet measured.
+`.ci/run` on a fresh clone took 37 minutes on 8 cores (2,212 s of sign-off), over the 35 minutes aimed at. The whole-macro benches cost 1.5 to 2 s per simulated ns, and the two full-scale wake-up runs at ss_cold start about 20 minutes into the run, after the benches of the locked rows, so they set its end, although they were already cut from 400 to 340 ns.
