@@ -6,8 +6,6 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tools"))
 import block_measure as block  # noqa: E402
 import pfm_measure as measure  # noqa: E402
@@ -50,7 +48,7 @@ def figures(waves, full_scale):
     settled_n = measure.settled_duty(t, pulse_n, *settled_window, level)
     out["settle_pct"] = measure.settle_error(t, pulse_n, t_valid, level, settled=settled_n)
     out["tp_ratio"] = measure.pulse_width_ratio(t, waves["v(pulsep)"], clk, level, *settled_window)
-    code = [float(np.interp(t[-1], t, waves[f"v(code{index})"])) > level for index in range(7)]
+    code = [float(waves[f"v(code{index})"][-1]) > level for index in range(7)]
     out["calibrated_code"] = sum(bit << index for index, bit in enumerate(code))
     return out
 
