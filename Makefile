@@ -45,7 +45,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pembroke_pulse.toml
 
-.PHONY: setup typical unit-test test signoff plots
+.PHONY: setup typical unit-test test signoff plots sndr-corners
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -68,6 +68,10 @@ signoff: logic
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: logic unit-test reset-test logic-test signoff
+
+# Transistor SNDR of 2048 samples at every corner, side by side on three cores; too long for CI
+sndr-corners:
+	$(PYTHON) tools/sndr_corners.py
 
 # Datasheet plots from the last sign-off run (needs matplotlib)
 plots:

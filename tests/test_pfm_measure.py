@@ -553,3 +553,60 @@ def test_cli_missing_file(tmp_path):
     done = run_tool("duty", tmp_path / "absent.txt", "--p", "v(pulse_p)", "--level", LEVEL)
     assert done.returncode != 0
     assert "cannot read" in done.stderr
+
+
+# figures from measured crossing lists
+
+def test_pulse_figures_known_train():
+    # 1.9 ns pulses every 8 ns, with a refire 0.4 ns after the third
+    rises = [10e-9, 18e-9, 26e-9, 28.3e-9, 34e-9, 42e-9]
+    falls = [11.9e-9, 19.9e-9, 27.9e-9, 30.2e-9, 35.9e-9, 43.9e-9]
+    result = pm.pulse_figures(rises, falls, PERIOD, 9e-9, 43e-9)
+    assert result.pulses == 5
+    assert result.duty_pct == pytest.approx(100 * 5 * 1.9 / 32, abs=1e-9)
+    assert result.width_ratio == pytest.approx(0.95, abs=1e-9)
+    assert result.rate == pytest.approx(5 * PERIOD / 32e-9, abs=1e-12)
+    assert result.refires == 1
+    assert result.duty_pct == pytest.approx(100 * result.rate * result.width_ratio, rel=1e-12)
+
+
+def test_refires_count_by_gap():
+    rises = [10e-9, 12.5e-9, 15.4e-9, 18.2e-9]
+    falls = [12e-9, 14.5e-9, 17.4e-9, 20.2e-9]
+    # gaps 0.5, 0.9 and 0.8 ns against 1 ns
+    assert pm.refire_count(rises, falls, PERIOD, 0, 30e-9) == 3
+    assert pm.refire_count(rises, falls, PERIOD, 0, 30e-9, gap=0.3) == 1
+    assert pm.refire_count(rises, falls, PERIOD, 0, 30e-9, gap=0.42) == 2
+    # the first pulse has no earlier fall, and pulses outside the window are not counted
+    assert pm.refire_count(rises, falls, PERIOD, 13e-9, 16e-9) == 1
+
+
+def test_refires_need_the_fall_before_the_window():
+    # a pulse rising just inside the window refires on a fall just outside it
+    rises = [5e-9, 7.3e-9]
+    falls = [6.9e-9, 9.2e-9]
+    assert pm.refire_count(rises, falls, PERIOD, 7e-9, 20e-9) == 1
+
+
+def test_clock_period():
+    edges = 1e-9 + PERIOD * np.arange(100)
+    assert pm.clock_period(edges, 10e-9, 150e-9) == pytest.approx(PERIOD, rel=1e-12)
+    with pytest.raises(pm.MeasureError, match="needs two"):
+        pm.clock_period(edges, 10e-9, 11.5e-9)
+
+
+@pytest.mark.parametrize("rises, falls, reason", [
+    ([10e-9, 18e-9], [11e-9, 19e-9], "at least two whole pulses"),
+    ([10e-9, 18e-9, 26e-9], [11e-9, 27e-9], "do not pair"),
+    ([10e-9, 18e-9, 26e-9], [11e-9], "never falls"),
+    ([10e-9, 9e-9, 26e-9], [11e-9, 19e-9, 27e-9], "do not increase"),
+    ([10e-9, float("nan"), 26e-9], [11e-9, 19e-9, 27e-9], "not finite"),
+])
+def test_pulse_figures_reject(rises, falls, reason):
+    with pytest.raises(pm.MeasureError, match=reason):
+        pm.pulse_figures(rises, falls, PERIOD, 0, 30e-9)
+
+
+def test_pulse_figures_reject_bad_period():
+    with pytest.raises(pm.MeasureError, match="positive"):
+        pm.pulse_figures([1e-9, 5e-9, 9e-9], [2e-9, 6e-9, 10e-9], 0.0, 0, 20e-9)

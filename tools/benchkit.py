@@ -2,6 +2,7 @@
 # Deck assembly and ngspice runs for command benches
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -11,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def environment():
     """The sign-off variables a command bench needs; a missing one is an error."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"benchkit: missing environment {', '.join(missing)}")
@@ -63,3 +64,56 @@ def run(deck_text, folder, stem):
         raise SystemExit(f"benchkit: {stem} failed: {tail} (see {log})")
     print(f"benchkit: {stem} done in {elapsed:.0f} s", flush=True)
     return text, elapsed
+
+
+def crossing_control(node, label, level, rising=True):
+    """Control lines that print every crossing of v(node) through level as "label = time".
+
+    The crossings are counted first on the vector, so that no measure runs past the last one and fails.
+    """
+    edge = "rise" if rising else "fall"
+    before, after = ("lt", "ge") if rising else ("gt", "le")
+    return f"""\
+let cross_v = v({node})
+let cross_n = length(cross_v)
+let cross_hit = (cross_v[0,cross_n-2] {before} {level}) and (cross_v[1,cross_n-1] {after} {level})
+let cross_count = floor(mean(cross_hit) * length(cross_hit) + 0.5)
+let cross_k = 1
+while cross_k <= cross_count
+  meas tran cross_at when v({node})={level} {edge}=$&cross_k
+  let {label} = cross_at
+  print {label}
+  let cross_k = cross_k + 1
+end
+echo "{label}_count = $&cross_count"
+"""
+
+
+def printed_values(log_text, label):
+    """Every value printed as "label = number" by ngspice's print, in order."""
+    values = []
+    pattern = re.compile(rf"^{re.escape(label)} = (\S+)\s*$", re.MULTILINE)
+    for text in pattern.findall(log_text):
+        try:
+            values.append(float(text))
+        except ValueError:
+            raise SystemExit(f"benchkit: {label} = {text} is not a number") from None
+    return values
+
+
+def crossing_list(log_text, label):
+    """Crossing times printed by crossing_control, checked against the count printed with them."""
+    counts = re.findall(rf"^{re.escape(label)}_count = (\S+)\s*$", log_text, re.MULTILINE)
+    if len(counts) != 1:
+        raise SystemExit(f"benchkit: the log holds {len(counts)} crossing counts of {label} instead of one")
+    times = printed_values(log_text, label)
+    if float(counts[0]) != len(times):
+        raise SystemExit(f"benchkit: {len(times)} crossings of {label} printed against a count of {counts[0]}")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SystemExit(f"benchkit: crossings of {label} do not increase")
+    return times
+
+
+def elapsed_marks(log_text):
+    """Seconds since the start of the run at each "rusage everything" in the log."""
+    return [float(text) for text in re.findall(r"^Total elapsed time \(seconds\) = (\S+)", log_text, re.MULTILINE)]

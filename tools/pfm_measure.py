@@ -376,6 +376,76 @@ def cycle_mean_current(t, i, clk, level, t0=None, t1=None):
     return float(charge / (end - start))
 
 
+PulseFigures = namedtuple("PulseFigures", "duty_pct width_ratio rate refires pulses")
+
+
+def _edge_times(times, what):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1:
+        raise MeasureError(f"{what} must be a list of times")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError(f"{what} hold a time that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{what} do not increase")
+    return times
+
+
+def clock_period(rises, t0, t1):
+    """Mean clock period from the rising edges in [t0, t1]."""
+    rises = _edge_times(rises, "clock edges")
+    rises = rises[(rises >= t0) & (rises <= t1)]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} clock edges in {_ns(t0)}..{_ns(t1)}, and a period needs two")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def refire_count(rises, falls, period, t0, t1, gap=0.5):
+    """Pulses rising in [t0, t1] less than gap periods after the previous pulse fell."""
+    rises = _edge_times(rises, "rising edges")
+    falls = _edge_times(falls, "falling edges")
+    period = _number(period, "period")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    rises = rises[(rises >= t0) & (rises <= t1)]
+    previous = np.searchsorted(falls, rises, side="left") - 1
+    known = previous >= 0
+    spacing = rises[known] - falls[previous[known]]
+    return int(np.count_nonzero(spacing < gap * period))
+
+
+def pulse_figures(rises, falls, period, t0, t1, gap=0.5):
+    """Duty, width over period, rate per period and refires of the whole pulses between the first
+    and last rising edges in [t0, t1]."""
+    rises = _edge_times(rises, "rising edges")
+    falls = _edge_times(falls, "falling edges")
+    period = _number(period, "period")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    t0 = _number(t0, "window start")
+    t1 = _number(t1, "window end")
+    inside = rises[(rises >= t0) & (rises <= t1)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} rising edges in {_ns(t0)}..{_ns(t1)}, "
+                           "and a mean duty needs at least two whole pulses")
+
+    # pair each whole pulse with its fall
+    following = np.searchsorted(falls, inside[:-1], side="right")
+    if following[-1] >= falls.size:
+        raise MeasureError(f"the pulse rising at {_ns(inside[-2])} never falls")
+    ends = falls[following]
+    if np.any(ends > inside[1:]):
+        raise MeasureError("a pulse falls after the next one rises, so the edge lists do not pair")
+
+    span = inside[-1] - inside[0]
+    widths = ends - inside[:-1]
+    return PulseFigures(
+        duty_pct=float(100.0 * np.sum(widths) / span),
+        width_ratio=float(np.mean(widths) / period),
+        rate=float((inside.size - 1) * period / span),
+        refires=refire_count(rises, falls, period, t0, t1, gap),
+        pulses=int(inside.size - 1))
+
+
 # command line
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

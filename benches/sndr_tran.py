@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# Transistor SNDR of both loops at the trimmed code
+
+import argparse
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import benchkit  # noqa: E402
+import pfm_measure as measure  # noqa: E402
+import spectrum  # noqa: E402
+import trim  # noqa: E402
+
+COMMON_MODE = 0.45
+FULL_SCALE = 0.15
+AMPLITUDE = FULL_SCALE / 2
+RATE = 500e6
+TONE = 2e6
+BAND = 10e6
+RELEASE = 2e-9
+SETTLE = 64e-9
+STEP = "50p"
+TAPS = 15
+
+# Tap edges this close to a sample instant may be read one sample off through interpolation.
+CLOSE_EDGE = 5e-12
+
+
+def tap_nodes(side):
+    return [f"o{side}{tap}" for tap in range(1, TAPS + 1)]
+
+
+def deck(env, cycles, samples, stem, step=STEP):
+    frequency = cycles * RATE / samples
+    stop = RELEASE + SETTLE + (samples + 2) / RATE
+    nodes = ["clk", "pulsep", "pulsen"] + tap_nodes("p") + tap_nodes("n")
+    vectors = " ".join(f"v({node})" for node in nodes)
+    return "\n".join([
+        f"sndr_tran: {cycles} cycles in {samples} samples",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        benchkit.levels("loop", "loops"),
+        trim.circuit(inp="inp", inn="inn"),
+        trim.input_param("vinp", COMMON_MODE),
+        trim.input_param("vinn", COMMON_MODE),
+        f".param amplitude={{quiet > 0.5 ? 0 : {AMPLITUDE}}}",
+        benchkit.include("stimulus"),
+        "",
+        "* The tone is added in series behind each 50 ohm source, so VINN carries the inverse of VINP.",
+        f"vtonep inp vinp sin(0 {{amplitude}} {frequency:.9g})",
+        f"vtonen inn vinn sin(0 {{-amplitude}} {frequency:.9g})",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save v(early) v(vddd) {vectors}",
+        trim.search(step),
+        "reset",
+        f"tran {step} {stop:.6g} 0 {step}",
+        f"wrdata {stem}.txt {vectors}",
+        "rusage everything",
+        ".endc",
+        ".end",
+    ])
+
+
+def measure_record(path, cycles, samples, level):
+    """Spectrum, codes, refire counts and tap edges near a sample instant, from one written record."""
+    waves = measure.read_waves(path)
+    t = waves["time"]
+    instants = spectrum.clock_instants(t, waves["v(clk)"], level, RELEASE + SETTLE, samples)
+
+    # Read each tap at the clock crossings by linear interpolation. An edge that the solver's points
+    # place a few ps off may land in the neighbouring sample, and the next difference takes it back,
+    # as after a metastable sampler.
+    taps_p = [waves[f"v({node})"] for node in tap_nodes("p")]
+    taps_n = [waves[f"v({node})"] for node in tap_nodes("n")]
+    codes = spectrum.tap_codes(t, taps_p, taps_n, instants, level)
+    result = spectrum.analyse(codes, RATE, cycles, BAND)
+
+    # count tap edges close to a sample instant
+    close = 0
+    for tap in taps_p + taps_n:
+        edges = np.concatenate((measure.crossings(t, tap, level), measure.crossings(t, tap, level, rising=False)))
+        nearest = np.abs(edges[:, None] - instants[None, :]).min(axis=1) if edges.size else edges
+        close += int(np.count_nonzero(nearest < CLOSE_EDGE))
+
+    period = measure.clock_period(instants, instants[0], instants[-1])
+    refires = []
+    for side in ("pulsep", "pulsen"):
+        rises = measure.crossings(t, waves[f"v({side})"], level)
+        falls = measure.crossings(t, waves[f"v({side})"], level, rising=False)
+        refires.append(measure.refire_count(rises, falls, period, instants[0], instants[-1]))
+    return result, codes, refires, close
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor SNDR of both loops")
+    parser.add_argument("--samples", type=int, default=1024, help="codes in the record (default 1024)")
+    parser.add_argument("--step", default=STEP, help=f"largest time step (default {STEP})")
+    args = parser.parse_args(argv)
+    env = benchkit.environment()
+    folder = env["SIGNOFF_DIR"]
+    stem = "sndr_tran"
+    start = time.monotonic()
+
+    # pick a coherent tone
+    try:
+        cycles = spectrum.coherent_cycles(args.samples, RATE, TONE)
+    except measure.MeasureError as error:
+        raise SystemExit(f"sndr_tran: {error}")
+    frequency = cycles * RATE / args.samples
+    print(f"sndr_tran: {cycles} cycles in {args.samples} samples, {frequency / 1e6:.4f} MHz, "
+          f"amplitude {AMPLITUDE} V a side", flush=True)
+
+    # trim, then convert the tone
+    log, elapsed = benchkit.run(deck(env, cycles, args.samples, stem, args.step), folder, stem)
+    try:
+        code = trim.found_code(log)
+    except trim.TrimError as error:
+        raise SystemExit(f"sndr_tran: {error}")
+    marks = benchkit.elapsed_marks(log)
+    if len(marks) != 2:
+        raise SystemExit(f"sndr_tran: the log holds {len(marks)} run-time marks instead of 2")
+
+    # measure the record
+    level = 0.5 * float(env["SIGNOFF_VDDD"])
+    try:
+        result, codes, refires, close = measure_record(os.path.join(folder, stem + ".txt"), cycles, args.samples, level)
+    except measure.MeasureError as error:
+        raise SystemExit(f"sndr_tran: {error}")
+
+    print(f"code = {code}")
+    print(f"tone_mhz = {frequency / 1e6:.5f}")
+    print(f"samples = {args.samples}")
+    print(f"mean_code = {codes.mean():.4f}")
+    print(f"sndr_db = {result.sndr_db:.2f}")
+    print(f"h2_dbc = {result.h2_dbc:.2f}")
+    print(f"h3_dbc = {result.h3_dbc:.2f}")
+    print(f"refires_p = {refires[0]}")
+    print(f"refires_n = {refires[1]}")
+    print(f"close_edges = {close}")
+    print(f"trim_s = {marks[0]:.0f}")
+    print(f"runtime_s = {time.monotonic() - start:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

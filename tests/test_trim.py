@@ -1,0 +1,154 @@
+# Trim search tests
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import trim  # noqa: E402
+
+
+# decision rule
+
+def threshold(first_slow):
+    """Replica that reads early below first_slow and late from it on."""
+    return lambda code: code < first_slow
+
+
+@pytest.mark.parametrize("first_slow", [1, 2, 37, 64, 65, 78, 100, 126, 127])
+def test_sar_finds_first_slow_code(first_slow):
+    code, trials = trim.sar_code(threshold(first_slow))
+    assert code == first_slow
+    assert len(trials) == 7
+    assert trials[0] == 64
+
+
+def test_sar_trial_sequence():
+    _, trials = trim.sar_code(threshold(78))
+    assert trials == [64, 96, 80, 72, 76, 78, 77]
+
+
+def test_sar_always_early_stays_at_top():
+    assert trim.sar_code(lambda code: True)[0] == 127
+
+
+def test_sar_never_early_ends_at_one():
+    # code 0 is never tried, so the SAR ends one above it, as the logic does
+    assert trim.sar_code(lambda code: False)[0] == 1
+
+
+def test_sar_inverted_sense_is_caught():
+    # a replica read with the wrong sense must not land on the threshold
+    code, _ = trim.sar_code(lambda code: code >= 78)
+    assert code != 78
+
+
+# deck text
+
+def test_circuit_text():
+    text = trim.circuit(inp="ap", inn="an")
+    assert re.search(r"^Xloops ap an vthr ibias pd clk cal_en early code0 code1 code2 code3 code4 code5 code6$",
+                     text, re.M)
+    assert "+ xp xn pulsep pulsen vddd vdda 0 loops" in text
+    assert len(re.findall(r"^Cs[pn]\d+ o[pn]\d+ 0 5\.9f$", text, re.M)) == 30
+    assert ".param code=64 cal=1 quiet=1 wake=0" in text
+    assert "vpd pd0 0 pwl(0 {vddd*wake} 2n {vddd*wake} 2.05n 0)" in text
+    assert "vcal cal0 0 {vddd*cal}" in text
+    for bit in range(7):
+        assert f"vc{bit} c{bit}0 0 {{vddd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}" in text
+        assert f"rc{bit} c{bit}0 code{bit} 1k" in text
+
+
+def test_code_sources_decode_every_code():
+    # evaluate the bit expressions of the deck as ngspice would
+    text = trim.circuit()
+    expressions = re.findall(r"^vc(\d) \S+ 0 \{vddd\*\((.*)\)\}$", text, re.M)
+    assert len(expressions) == 7
+    for code in range(128):
+        bits = {int(bit): eval(expression.replace("floor", "__import__('math').floor"), {"code": code})
+                for bit, expression in expressions}
+        assert sum(value << bit for bit, value in bits.items()) == code
+
+
+def test_input_param_drops_below_threshold():
+    assert trim.input_param("vinp", 0.5175) == ".param vinp={quiet > 0.5 ? 0.2 : 0.5175}"
+
+
+def test_search_text():
+    text = trim.search("50p")
+    assert "tran 50p 1.82e-08 0 50p" in text
+    assert "meas tran trim_early find v(early) at=1.8e-08" in text
+    assert "let trim_bit = 64" in text
+    assert text.index("alterparam quiet = 1") < text.index("while trim_bit >= 1")
+    tail = text[text.index("* release the loops"):]
+    for line in ("alterparam code = $&trim_code", "alterparam cal = 0", "alterparam quiet = 0", "alterparam wake = 1"):
+        assert line in tail
+
+
+def test_search_reads_between_clock_edges():
+    # clock edges fall on odd nanoseconds, and the read must sit half a period after one
+    read = trim.FIRST_EDGE + (trim.HOLD_CYCLES + 0.5) * trim.PERIOD
+    phase = ((read - trim.FIRST_EDGE) / trim.PERIOD) % 1.0
+    assert phase == pytest.approx(0.5)
+    assert f"at={read:.4g}" in trim.search()
+
+
+# reading the result
+
+def test_found_code():
+    assert trim.found_code("x\ntrim: code 64 reads early\ntrim_code = 78\nmore\n") == 78
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("no result here\n", "0 trim results"),
+    ("trim_code = 78\ntrim_code = 79\n", "2 trim results"),
+    ("trim_code = seventy\n", "not a number"),
+    ("trim_code = 77.5\n", "not a code"),
+    ("trim_code = 128\n", "not a code"),
+    ("trim_code = -1\n", "not a code"),
+])
+def test_found_code_rejects(log, reason):
+    with pytest.raises(trim.TrimError, match=reason):
+        trim.found_code(log)
+
+
+# the search in ngspice
+
+FAKE_DECK = """\
+trim search on a stand-in replica
+.param vddd=1.2 first_slow={first_slow}
+.param code=64 cal=1 quiet=1 wake=0
+vddd vddd 0 {{vddd}}
+vearly early 0 {{code < first_slow ? vddd : 0}}
+rearly early 0 1k
+.control
+save v(early) v(vddd)
+{search}
+.endc
+.end
+"""
+
+
+def run_fake(tmp_path, first_slow):
+    deck = tmp_path / f"fake_{first_slow}.sp"
+    deck.write_text(FAKE_DECK.format(first_slow=first_slow, search=trim.search()))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                            timeout=120, check=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.parametrize("first_slow", [1, 78, 100, 127, 200])
+def test_search_in_ngspice(tmp_path, first_slow):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, and the search needs it")
+    log = run_fake(tmp_path, first_slow)
+    expected, trials = trim.sar_code(threshold(first_slow))
+    print(f"trim test: replica slow from {first_slow}, search found {trim.found_code(log)}")
+    assert trim.found_code(log) == expected
+    assert trim.trials(log) == [(trial, trial < first_slow) for trial in trials]

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# Replica trim search inside one ngspice run
+
+import re
+
+BITS = 7
+MIDSCALE = 1 << (BITS - 1)
+TOP = (1 << BITS) - 1
+
+# The SAR holds each trial for 8 clock cycles, so each step runs as long.
+HOLD_CYCLES = 8
+PERIOD = 2e-9
+FIRST_EDGE = 1e-9
+
+# Inputs below VTHR keep both loops idle, so only the replica line toggles.
+QUIET_INPUT = 0.2
+
+# Bench sampler load on each tap: the kit flip-flop's D pin (1.4 fF) and the tap wire (4.5 fF)
+TAP_LOAD = "5.9f"
+
+CODE_PATTERN = re.compile(r"^trim_code = (\S+)\s*$", re.MULTILINE)
+
+
+class TrimError(Exception):
+    """A trim search that did not end in a code."""
+
+
+def sar_code(read_early):
+    """The code the SAR settles on, given read_early(code) -> bool (True while the delay is short of Ts).
+
+    The SAR keeps a trial bit while the replica still reads early, then steps one code up, so the
+    result is the first code whose delay is at least Ts.
+    """
+    decided = 0
+    trials = []
+    for bit in range(BITS - 1, -1, -1):
+        trial = decided | (1 << bit)
+        trials.append(trial)
+        if read_early(trial):
+            decided = trial
+    code = decided if decided == TOP else decided + 1
+    return code, trials
+
+
+def circuit(inp="vinp", inn="vinn"):
+    """Sources and the loops level for a trim search followed by a measurement.
+
+    The deck includes the stimulus, which gives vdda, vddd, ibias, vthr and the clock on node clk.
+    It sets .param code, cal, quiet and wake through this text; inp and inn are the loop inputs.
+    """
+    bits = "\n".join(
+        f"vc{bit} c{bit}0 0 {{vddd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n"
+        f"rc{bit} c{bit}0 code{bit} 1k" for bit in range(BITS))
+    taps_p = " ".join(f"op{tap}" for tap in range(1, 16))
+    taps_n = " ".join(f"on{tap}" for tap in range(1, 16))
+    loads = "\n".join(f"Cs{side}{tap} o{side}{tap} 0 {TAP_LOAD}" for side in "pn" for tap in range(1, 16))
+    return f"""\
+* trim controls, changed by alterparam between runs
+.param code={MIDSCALE} cal=1 quiet=1 wake=0
+
+* power-down released at 2 ns when wake = 1, otherwise active from the operating point
+vpd pd0 0 pwl(0 {{vddd*wake}} 2n {{vddd*wake}} 2.05n 0)
+rpd pd0 pd 50
+
+* calibration enable and starving code
+vcal cal0 0 {{vddd*cal}}
+rcal cal0 cal_en 1k
+{bits}
+
+* both loops, bias and replica; the replica runs from the bench clock and VDDD
+Xloops {inp} {inn} vthr ibias pd clk cal_en early code0 code1 code2 code3 code4 code5 code6
++ {taps_p}
++ {taps_n}
++ xp xn pulsep pulsen vddd vdda 0 loops
+
+* Each tap carries the load of its sampler, because the bench samples the taps ideally.
+{loads}
+
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
+"""
+
+
+def input_param(name, value):
+    """A .param for a DC input that drops below VTHR while the search runs."""
+    return f".param {name}={{quiet > 0.5 ? {QUIET_INPUT} : {value}}}"
+
+
+def search(step="50p"):
+    """Control lines of the 7-step search; they leave code set, cal low, quiet off and wake on.
+
+    The caller resets and runs its measurement next. v(early) and v(vddd) must be saved.
+    """
+    # Read the flip-flop half a period after the last edge of the hold, where it is steady.
+    read = FIRST_EDGE + (HOLD_CYCLES + 0.5) * PERIOD
+    stop = read + 0.2e-9
+    return f"""\
+* trim search: each step starts from the operating point at its trial code
+alterparam quiet = 1
+alterparam cal = 1
+alterparam wake = 0
+let trim_decided = 0
+let trim_bit = {MIDSCALE}
+while trim_bit >= 1
+  let trim_trial = trim_decided + trim_bit
+  alterparam code = $&trim_trial
+  reset
+  tran {step} {stop:.4g} 0 {step}
+  meas tran trim_early find v(early) at={read:.4g}
+  meas tran trim_supply find v(vddd) at={read:.4g}
+  if trim_early > 0.5 * trim_supply
+    let trim_decided = trim_trial
+    echo "trim: code $&trim_trial reads early"
+  else
+    echo "trim: code $&trim_trial reads late"
+  end
+  let trim_bit = floor(trim_bit / 2)
+end
+
+* step one code up, as the SAR does
+if trim_decided < {TOP}
+  let trim_code = trim_decided + 1
+else
+  let trim_code = trim_decided
+end
+echo "trim_code = $&trim_code"
+rusage everything
+
+* release the loops at the found code
+alterparam code = $&trim_code
+alterparam cal = 0
+alterparam quiet = 0
+alterparam wake = 1
+"""
+
+
+def found_code(log_text):
+    """The code a search printed into an ngspice log; anything else is an error."""
+    matches = CODE_PATTERN.findall(log_text)
+    if len(matches) != 1:
+        raise TrimError(f"the log holds {len(matches)} trim results instead of one")
+    try:
+        value = float(matches[0])
+    except ValueError:
+        raise TrimError(f"trim result {matches[0]} is not a number") from None
+    if value != int(value) or not 0 <= value <= TOP:
+        raise TrimError(f"trim result {matches[0]} is not a code from 0 to {TOP}")
+    return int(value)
+
+
+def trials(log_text):
+    """Trial codes and their early readings, in the order the search printed them."""
+    return [(int(float(code)), verdict == "early")
+            for code, verdict in re.findall(r"^trim: code (\S+) reads (early|late)\s*$", log_text, re.MULTILINE)]
