@@ -18,7 +18,10 @@ PERIOD = 2e-9
 SETTLE = 32 * PERIOD
 WINDOW = 200 * PERIOD
 STOP = RELEASE + SETTLE + WINDOW + 2 * PERIOD
-STEP = "50p"
+
+# Keep the 20 ps step. At 50 ps the line delays run 0.7 % longer, the search can end one code
+# away, and the duty at +-90 % of full scale moves by 0.16 % of span (tt, same code).
+STEP = "20p"
 
 # The offset deck writes its record and settles for 56 cycles.
 OFFSET_SETTLE = 112e-9
