@@ -68,11 +68,15 @@ def deck(env, cycles, samples, stem, step=STEP):
     ])
 
 
-def measure_record(path, cycles, samples, level):
-    """Spectrum, codes, refire counts and tap edges near a sample instant, from one written record."""
+def measure_record(path, cycles, samples, level, clock_level=None):
+    """Spectrum, codes, refire counts and tap edges near a sample instant, from one written record.
+
+    level is the threshold of the taps and pulses (VDDA), clock_level that of the clock (VDDD).
+    """
     waves = measure.read_waves(path)
     t = waves["time"]
-    instants = spectrum.clock_instants(t, waves["v(clk)"], level, RELEASE + SETTLE, samples)
+    clock_level = level if clock_level is None else clock_level
+    instants = spectrum.clock_instants(t, waves["v(clk)"], clock_level, RELEASE + SETTLE, samples)
 
     # Read each tap at the clock crossings by linear interpolation. An edge that the solver's points
     # place a few ps off may land in the neighbouring sample, and the next difference takes it back,
@@ -128,9 +132,11 @@ def main(argv=None):
         raise SystemExit(f"sndr_tran: the log holds {len(marks)} run-time marks instead of 2")
 
     # measure the record
-    level = 0.5 * float(env["SIGNOFF_VDDD"])
+    level = 0.5 * float(env["SIGNOFF_VDD"])
+    clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
     try:
-        result, codes, refires, close = measure_record(os.path.join(folder, stem + ".txt"), cycles, args.samples, level)
+        result, codes, refires, close = measure_record(os.path.join(folder, stem + ".txt"), cycles, args.samples,
+                                                       level, clock_level)
     except measure.MeasureError as error:
         raise SystemExit(f"sndr_tran: {error}")
 
