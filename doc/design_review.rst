@@ -60,8 +60,8 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - R10
      - CI time has no margin.
      - medium
-     - Loop benches carry the isolation inverters but not the sampler flip-flops. ``dc_levels`` and ``offset`` run both loops at the calibrated code without the replica and logic, which cost twice the loops.
-     - ``dc_levels`` prints its run time, and CI prints its total.
+     - Loop benches carry the isolation inverters but not the sampler flip-flops. ``dc_levels`` and ``sndr_tran`` run both loops with the replica, whose trim search sets the code in the same run, but without the logic. ``offset`` runs both loops at a fixed code without the replica.
+     - ``dc_levels`` and ``sndr_tran`` print their run times, and CI prints its total.
    * - R11
      - Wires between blocks are never extracted if only leaf blocks are drawn.
      - high
