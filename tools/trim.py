@@ -94,7 +94,9 @@ def search(step="50p"):
     read = FIRST_EDGE + (HOLD_CYCLES + 0.5) * PERIOD
     stop = read + 0.2e-9
     return f"""\
-* trim search: each step starts from the operating point at its trial code
+* trim search
+* Each step starts active from the operating point at its trial code, so the bias lines begin
+* settled, whereas the SAR after a wake-up judges its trials while the bias still moves.
 alterparam quiet = 1
 alterparam cal = 1
 alterparam wake = 0
