@@ -37,10 +37,10 @@ The co-simulation include named its build stamp by a path relative to the run fo
 `.ci/run` on a fresh clone took 37 minutes on 8 cores (2,212 s of sign-off), over the 35 minutes aimed at. The whole-macro benches cost 1.5 to 2 s per simulated ns, and the two full-scale wake-up runs at ss_cold start about 20 minutes into the run, after the benches of the locked rows, so they set its end, although they were already cut from 400 to 340 ns.
 
 ## Refires on a stale trigger on transistors
-With both loops and the replica on transistors at the trimmed code, dc_levels at tt counts 230 pulses that start less than 0.5 Ts after the previous pulse on the same side ended (56 of 110 at mid-scale), and sndr_tran at tt reads 32.3 dB SNDR for a -6 dBFS tone at 2.44 MHz (1024 samples, 109 and 110 refires of about 280 pulses a side, H2 -39 dBc, H3 -41 dBc). The comparator still reports X above VTHR after X has fallen back during the pulse, so the monostable fires again as soon as the lockout ends. With 2048 samples at 2.20 MHz (make sndr-corners) the SNDR reads 32.3 dB at tt, 33.1 dB at ss_cold and 35.2 dB at ff_hot, with refires on 200 to 240 pulses a side. The duty stays linear (0.99 % of span), because a refire is still a whole pulse, but the pattern of refires follows the input and fills the band. The fix is a comparator that follows X within 0.7 ns each way, and the rows refires and sndr_transistor_typical stay open until it lands.
+With both loops and the replica on transistors at the trimmed code, dc_levels counts 230 pulses at tt that start less than 0.5 Ts after the previous pulse on the same side ended (56 of 110 at mid-scale), 210 at ss_cold and 256 at ff_hot, and sndr_tran at tt reads 32.3 dB SNDR for a -6 dBFS tone at 2.44 MHz (1024 samples, 109 and 110 refires of about 280 pulses a side, H2 -39 dBc, H3 -41 dBc). The comparator still reports X above VTHR after X has fallen back during the pulse, so the monostable fires again as soon as the lockout ends. With 2048 samples at 2.20 MHz (make sndr-corners) the SNDR reads 32.3 dB at tt, 33.1 dB at ss_cold and 35.2 dB at ff_hot, with refires on 200 to 240 pulses a side. The duty stays linear (0.99, 0.63 and 1.02 % of span at tt, ss_cold and ff_hot), because a refire is still a whole pulse, but the pattern of refires follows the input and fills the band. The fix is a comparator that follows X within 0.7 ns each way, and the rows refires and sndr_transistor_typical stay open until it lands.
 
 ## Trimmed pulse width below the line budget
-The trim search of the replica, which steps from a settled operating point at each trial code, ends at code 101 at tt with a 20 ps step and at code 100 with a 50 ps step. With 50 ps, code 100 is the first code that reads late, with a replica delay of 1.946 ns (0.973 Ts) after eight cycles, so the phase flip-flop decides about 60 ps short of Ts. In the dc_levels window (66 to 466 ns after release) the loop lines then run at 0.951 to 0.959 Ts (20 ps step), below the floor of 0.98 Ts that the calibration is held to. The decision point belongs to the replica's flip-flop clock delay, and the lines' drift after release to the bias settling (design review V1 and V3).
+The trim search of the replica, which steps from a settled operating point at each trial code, ends at code 101 at tt with a 20 ps step and at code 100 with a 50 ps step. With 50 ps, code 100 is the first code that reads late, with a replica delay of 1.946 ns (0.973 Ts) after eight cycles, so the phase flip-flop decides about 60 ps short of Ts. In the dc_levels window (66 to 466 ns after release) the loop lines then run at 0.951 to 0.959 Ts at tt and 0.920 to 0.937 Ts at ff_hot (20 ps step, codes 101 and 109), below the floor of 0.98 Ts that the calibration is held to, and at 0.984 to 0.988 Ts at ss_cold (code 50). The searches end 2 to 5 codes below the codes that the SAR reached in the wake-up runs (103, 111 and 55). The decision point belongs to the replica's flip-flop clock delay, and the lines' drift after release to the bias settling (design review V1 and V3).
 
 ## Time step of the long benches
 A 50 ps largest step does not reproduce a 20 ps step closely enough for the DC levels, although every crossing is now measured inside ngspice. At tt and the same code (101), the line delays run 0.7 % longer at 50 ps, and the duty of the busy side at +-90 % of full scale moves by 0.16 % of span, while -45 %, 0 and +45 % agree within 0.004 %. The search itself can end one code away, and with the code that each run found (101 at 20 ps, 100 at 50 ps) the linearity read 0.99 and 0.86 % of span. The shift is in the solution, not in reading the waveform, so dc_levels keeps 20 ps, at 1.6 times the run time (3,259 s against 2,054 s at tt with about ten runs side by side). sndr_tran uses 50 ps, because a 20 ps record of 1024 samples would take an estimated 50 minutes. Its figure read 32.3 dB at 50 ps (code 100) and 33.8 dB at 100 ps (code 99).
