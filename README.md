@@ -62,7 +62,7 @@ Run the tests (unit tests of the measurement code, the logic's reset test and se
 make test
 ```
 
-`make test` takes about 37 minutes on 8 cores, because it simulates every bench at every corner. Each bench's run time is in its log under `build/signoff/pembroke_pulse/spec/`, and `dc_levels` and `sndr_tran` print their own as `runtime_s`.
+`make test` simulates every bench at every corner. It took 37 minutes on 8 cores before the trim search and the transistor SNDR bench were added, and `dc_levels` alone now takes about an hour at each corner with other runs beside it. Each bench's run time is in its log under `build/signoff/pembroke_pulse/spec/`, and `dc_levels` and `sndr_tran` print their own as `runtime_s`.
 
 Run the transistor SNDR bench with 2048 samples at every corner, side by side on three cores, and write the results to `doc/sndr_corners.md`. It takes more than an hour and is not part of CI:
 

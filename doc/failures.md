@@ -43,4 +43,4 @@ With both loops and the replica on transistors at the trimmed code, dc_levels co
 The trim search of the replica, which steps from a settled operating point at each trial code, ends at code 101 at tt with a 20 ps step and at code 100 with a 50 ps step. With 50 ps, code 100 is the first code that reads late, with a replica delay of 1.946 ns (0.973 Ts) after eight cycles, so the phase flip-flop decides about 60 ps short of Ts. In the dc_levels window (66 to 466 ns after release) the loop lines then run at 0.951 to 0.959 Ts at tt and 0.920 to 0.937 Ts at ff_hot (20 ps step, codes 101 and 109), below the floor of 0.98 Ts that the calibration is held to, and at 0.984 to 0.988 Ts at ss_cold (code 50). The searches end 2 to 5 codes below the codes that the SAR reached in the wake-up runs (103, 111 and 55). The decision point belongs to the replica's flip-flop clock delay, and the lines' drift after release to the bias settling (design review V1 and V3).
 
 ## Time step of the long benches
-A 50 ps largest step does not reproduce a 20 ps step closely enough for the DC levels, although every crossing is now measured inside ngspice. At tt and the same code (101), the line delays run 0.7 % longer at 50 ps, and the duty of the busy side at +-90 % of full scale moves by 0.16 % of span, while -45 %, 0 and +45 % agree within 0.004 %. The search itself can end one code away, and with the code that each run found (101 at 20 ps, 100 at 50 ps) the linearity read 0.99 and 0.86 % of span. The shift is in the solution, not in reading the waveform, so dc_levels keeps 20 ps, at 1.6 times the run time (3,259 s against 2,054 s at tt with about ten runs side by side). sndr_tran uses 50 ps, because a 20 ps record of 1024 samples would take an estimated 50 minutes. Its figure read 32.3 dB at 50 ps (code 100) and 33.8 dB at 100 ps (code 99).
+A 50 ps largest step does not reproduce a 20 ps step closely enough for the DC levels, although every crossing is now measured inside ngspice. At tt and the same code (101), the line delays run 0.7 % longer at 50 ps, and the duty of the busy side at +-90 % of full scale moves by 0.16 % of span, while -45 %, 0 and +45 % agree within 0.004 %. The search itself can end one code away, and with the code that each run found (101 at 20 ps, 100 at 50 ps) the linearity read 0.99 and 0.86 % of span. The shift is in the solution, not in reading the waveform, so dc_levels keeps 20 ps, at 1.6 times the run time (3,259 s against 2,054 s at tt with about ten runs side by side). sndr_tran uses 50 ps, because a 20 ps record of 1024 samples would take an estimated 50 minutes. Its figure read 32.3 dB at 50 ps (code 100, 1,939 s) and 33.8 dB at 100 ps (code 99, 1,693 s), so even the 50 ps record misses the 25 minutes that a single CI run is allowed.
