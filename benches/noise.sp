@@ -36,14 +36,14 @@ set wr_singlescale
 set wr_vecnames
 op
 let rfe = 1/i(vrx)
-print rfe v(fex) v(skx) v(xcmp.o1) v(ng) v(ngquiet) i(vsk) v(xsk.d) v(xsk.dump) v(nd)
+print rfe v(fex) v(skx) v(xcmp.o1p) v(ng) v(ngquiet) i(vsk) v(xsk.d) v(xsk.dump) v(nd)
 echo "r_front_ohm = $&rfe"
 ac dec 20 100k 10meg
 wrdata noise_ac.txt v(fex)
 noise v(fex) vfe dec 20 100k 10meg
 setplot noise1
 wrdata noise_front.txt inoise_spectrum
-noise v(xcmp.o1) vcx dec 20 100k 10meg
+noise v(xcmp.o1p,xcmp.o1n) vcx dec 20 100k 10meg
 setplot noise3
 wrdata noise_comparator.txt inoise_spectrum
 noise v(skx) vsk dec 20 100k 10meg

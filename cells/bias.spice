@@ -46,7 +46,7 @@ XCng ng vss cap_cmim w=51.6u l=51.6u
 * comparator tail line, 20 uA
 XMn1 n1 ng vss vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMs1 bp pdb n1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMbp bp bp vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMbp bp bp vdda vdda sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XMu1 bp pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCbp bp vdda cap_cmim w=18.3u l=18.3u
 

@@ -182,3 +182,17 @@ def test_noise_band_needs_points():
     frequency = np.array([1e3, 1e4])
     with pytest.raises(MeasureError, match="ten points"):
         noise_post.band_mean(frequency, np.ones(2))
+
+
+def test_wakeup_windows_apart():
+    import wakeup as wakeup_post
+    t = np.arange(0, 400 * NS, 5e-12)
+    starts = [150 * NS + k * 16 * NS for k in range(15)]
+    pulse = square(t, starts, 3 * NS)
+    end = wakeup_post.first_pulses_end(t, pulse, 145 * NS, LEVEL)
+    assert end == pytest.approx(starts[8] + 10e-12, abs=2e-12)
+    wakeup_post.check_apart(end, 300 * NS)
+    with pytest.raises(MeasureError):
+        wakeup_post.check_apart(end, 250 * NS)
+    with pytest.raises(MeasureError):
+        wakeup_post.first_pulses_end(t, pulse, 300 * NS, LEVEL)

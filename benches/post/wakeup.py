@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Wake-up figures: data-valid time, settling or first codes, T_p / Ts, reset against the switched rail
-# The settled values come from the last 100 ns of the record.
+# The settled values come from the last 100 ns of the record, which must lie after the early window.
 
 import argparse
 import os
@@ -11,6 +11,25 @@ import block_measure as block  # noqa: E402
 import pfm_measure as measure  # noqa: E402
 
 SETTLED_SPAN = 100e-9
+FIRST_PULSES = 8
+FIRST_CYCLES = 16
+PERIOD = 2e-9
+
+
+def check_apart(first_end, settled_start):
+    """Fail when the early window reaches into the settled one, which would make the comparison vacuous."""
+    if first_end > settled_start:
+        raise measure.MeasureError(f"the early window ends at {first_end * 1e9:.1f} ns, inside the settled window "
+                                   f"from {settled_start * 1e9:.1f} ns; lengthen the record")
+
+
+def first_pulses_end(t, pulse, t_valid, level, n_pulses=FIRST_PULSES):
+    """Time of the rising edge that closes the first n_pulses whole pulses after data-valid."""
+    rises = measure.crossings(t, pulse, level)
+    rises = rises[rises > t_valid]
+    if rises.size < n_pulses + 1:
+        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole pulses after data-valid, and {n_pulses} are needed")
+    return float(rises[n_pulses])
 
 
 def figures(waves, full_scale):
@@ -26,7 +45,8 @@ def figures(waves, full_scale):
     # DOUT in the 16 cycles after data-valid against its settled mean, where the samplers are there
     if full_scale:
         bits = [waves[f"v(dout{index})"] for index in range(5)]
-        early = block.dout_mean(t, clk, bits, level, t_valid, cycles=16)
+        check_apart(t_valid + (FIRST_CYCLES + 1) * PERIOD, settled_window[0])
+        early = block.dout_mean(t, clk, bits, level, t_valid, cycles=FIRST_CYCLES)
         settled = block.dout_mean(t, clk, bits, level, settled_window[0], t1=settled_window[1] - 2e-9)
         out["dout_settled_lsb"] = settled
         out["dout16_error_lsb"] = abs(early - settled)
@@ -45,8 +65,9 @@ def figures(waves, full_scale):
 
     # N-side settling and the calibrated pulse width
     pulse_n = waves["v(pulsen)"]
+    check_apart(first_pulses_end(t, pulse_n, t_valid, level), settled_window[0])
     settled_n = measure.settled_duty(t, pulse_n, *settled_window, level)
-    out["settle_pct"] = measure.settle_error(t, pulse_n, t_valid, level, settled=settled_n)
+    out["settle_pct"] = measure.settle_error(t, pulse_n, t_valid, level, FIRST_PULSES, settled=settled_n)
     out["tp_ratio"] = measure.pulse_width_ratio(t, waves["v(pulsep)"], clk, level, *settled_window)
     code = [float(waves[f"v(code{index})"][-1]) > level for index in range(7)]
     out["calibrated_code"] = sum(bit << index for index, bit in enumerate(code))

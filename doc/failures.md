@@ -44,3 +44,20 @@ The trim search of the replica, which steps from a settled operating point at ea
 
 ## Time step of the long benches
 A 50 ps largest step does not reproduce a 20 ps step closely enough for the DC levels, although every crossing is now measured inside ngspice. At tt and the same code (101), the line delays run 0.7 % longer at 50 ps, and the duty of the busy side at +-90 % of full scale moves by 0.16 % of span, while -45 %, 0 and +45 % agree within 0.004 %. The search itself can end one code away, and with the code that each run found (101 at 20 ps, 100 at 50 ps) the linearity read 0.99 and 0.86 % of span. The shift is in the solution, not in reading the waveform, so dc_levels keeps 20 ps, at 1.6 times the run time (3,259 s against 2,054 s at tt with about ten runs side by side). sndr_tran uses 50 ps, because a 20 ps record of 1024 samples would take an estimated 50 minutes. Its figure read 32.3 dB at 50 ps (code 100, 1,939 s) and 33.8 dB at 100 ps (code 99, 1,693 s), so even the 50 ps record misses the 25 minutes that a single CI run is allowed.
+
+## Comparator too slow for a level-triggered loop
+The first comparator (PMOS pair with a mirror load, one NMOS gain stage, an inverter and a NOR) started the pulse about 2 ns after X crossed VTHR and released trig 1.1 to 2.1 ns after X fell back, so the monostable fired again on a stale trigger after a third of the pulses, and both loops converted a sine at 29 to 33 dB. On the comparator bench it gave 1.8 ns rising at 2 mV/ns and did not switch at all on the 7.5 mV/ns triangle (tt). Its single-ended first stage swung rail to rail, and the slow recovery of that node set the delay.
+
+Several cuts were tried on the comparator bench before the present one. A mirror stage clamped by a shorted inverter, chains of clamped inverters and a large-swing CML stage into an inverter all stayed between 0.6 and 0.9 ns at tt and 0.9 to 1.6 ns at ss_cold, because the clamped inverters sit near threshold at 1.08 V and -40 C. Positive feedback in a late stage or a keeper on the output gave several millivolts of hysteresis at the input and no speed. The present comparator keeps the PMOS pair, but with diode loads and a light cross pair (gain 2), a level shift into four resistor-loaded NMOS stages and a mirror output stage. It reached 0.70 ns at ss_cold at about 0.8 mA. Two of the four stages were then degenerated with a resistor and a capacitor, whose zero adds lead to the slow ramps of X, and the rising delay at 2 mV/ns fell to 0.56 ns at ss_cold for the same current (comparator bench, 5 samples).
+
+## VTHR followed X
+With the bench's 1 kOhm VTHR source and 40 fF of wire, the gate-source capacitance of the input pair coupled X into the tail node and from there into VTHR, which moved by about half of the overdrive during a crossing. Each comparator now carries a 2 pF cap_cmim from VTHR to ground.
+
+## Comparator tail current low
+The tail's source sat behind the power-down switch, whose 20 mV drop took 20 % off a mirror referred to VDDA. The tail and the bias unit of the current-mode stages now have their sources on VDDA and their switches at the drain (comparator bench, tail_ua).
+
+## Comparator offset
+The first cut of the fast comparator had an input offset of about 10 mV one sigma, because the level-shift mirrors (1/0.25 um) and the degenerated stages, whose DC gain is only 1.2, came early in the chain. The level-shift mirrors are now 2/0.25 um, the two plain stages come first with 2 um pairs, and the degenerated stages follow, which gave 4 mV one sigma on five samples (comparator bench, tt).
+
+## Comparator delay read from a fast trip ramp
+The trip point was first taken from a ramp of 0.2 mV/ns, on which the comparator's own delay moved the trip point by about 0.2 mV. That read the 2 mV/ns delay up to 0.1 ns short. The bench now finds the trip point with a coarse ramp and then a ramp of 0.02 mV/ns across 4 mV about it.
