@@ -17,7 +17,7 @@ vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 {vdd}
 vc6 c6 0 {vdd}
-Xbias ibias ng bp bs bsp bsr bspr nd c0 c1 c2 c3 c4 c5 c6 pd vdda 0 bias
+Xbias ibias ng bp bs bsp nd c0 c1 c2 c3 c4 c5 c6 pd vdda 0 bias
 
 * three single triggers, then one held for 9 ns
 vtrig trig0 0 pwl(0 0 10n 0 10.05n {vdd} 10.5n {vdd} 10.55n 0

@@ -3,7 +3,7 @@ Noise estimate at mid-scale
 .param vinp=0.45 vinn=0.45
 vpd pd 0 0
 vcode code 0 0
-Xbias ibias ng bp bs bsp bsr bspr nd code code code code code code code pd vdda 0 bias
+Xbias ibias ng bp bs bsp nd code code code code code code code pd vdda 0 bias
 
 * front end alone: resistor noise and the RC transfer
 vfe fein 0 dc 0.45 ac 1

@@ -7,7 +7,7 @@ ibias vdda ibias 10u
 ribias vdda ibias 1meg
 vpd pd 0 0
 vcode code 0 0
-Xbias ibias ng bp bs bsp bsr bspr nd code code code code code code code pd vdda 0 bias
+Xbias ibias ng bp bs bsp nd code code code code code code code pd vdda 0 bias
 
 * X held at 0.3 V by sources that read the sink charge
 vxp xp 0 0.3

@@ -1,41 +1,7 @@
 * Bias and starving DAC
-.subckt starvedac bpd code0 code1 code2 code3 code4 code5 code6 pd pdb bs bsp vdda vss
-* DAC: 6 uA fixed plus (127 - code) x 0.28 uA, so a higher code gives a slower line
-* No decoupling on bs and bsp, because the DAC must settle within one 8-cycle SAR step.
-XMdf bs bpd vdda vdda sg13_lv_pmos w=11u l=1u ng=2 as=2.39p ad=2.39p ps=8.83u pd=8.83u
-XMda0 da0 bpd vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMda1 da1 bpd vdda vdda sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMda2 da2 bpd vdda vdda sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMda3 da3 bpd vdda vdda sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMda4 da4 bpd vdda vdda sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMda5 da5 bpd vdda vdda sg13_lv_pmos w=16u l=1u ng=4 as=2.9p ad=2.9p ps=11.7u pd=11.7u
-XMda6 da6 bpd vdda vdda sg13_lv_pmos w=32u l=1u ng=8 as=5.22p ad=5.22p ps=20.9u pd=20.9u
-* bit switches, off when the code bit is 1
-XMdw0 bs code0 da0 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMdw1 bs code1 da1 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMdw2 bs code2 da2 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMdw3 bs code3 da3 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdw4 bs code4 da4 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdw5 bs code5 da5 vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMdw6 bs code6 da6 vdda sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* bs diode, half of each stage's starving NMOS, cut at its source in power-down
-* The diode is tied directly and switched at its source, because a pass gate between gate and
-* drain is nearly off at 0.4..0.6 V and left bs settling for tens of ns at ss_cold.
-XMbs bs bs nfoot vss sg13_lv_nmos w=1.4u l=0.35u as=0.41p ad=0.41p ps=3.38u pd=3.38u
-XMf1 nfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.52p ad=1.52p ps=8.37u pd=8.37u
-XMu4 bs pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-
-* bsp diode fed by a copy of the DAC current; in power-down bsp goes to 0 so every tap is driven
-XMn5 n5 bs vss vss sg13_lv_nmos w=1.4u l=0.35u as=0.41p ad=0.41p ps=3.38u pd=3.38u
-XMs5 bsp pdb n5 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMbsp bsp bsp phead vdda sg13_lv_pmos w=2.8u l=0.35u as=0.81p ad=0.81p ps=6.18u pd=6.18u
-XMh1 phead pd vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=1.52p ad=1.52p ps=8.37u pd=8.37u
-XMd5 bsp pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-.ends starvedac
-
-.subckt bias ibias ng bp bs bsp bsr bspr nd code0 code1 code2 code3 code4 code5 code6 pd vdda vss
+.subckt bias ibias ng bp bs bsp nd code0 code1 code2 code3 code4 code5 code6 pd vdda vss
 XGpdb pdb pd vdda vss sg13g2_inv_1
+XGpdh pdh pdb vdda vss sg13g2_inv_1
 
 * IBIAS diode, 1/13 of each sink; IBIAS keeps flowing here in power-down
 XMb0 ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=2.58u pd=2.58u
@@ -46,7 +12,8 @@ XCng ng vss cap_cmim w=51.6u l=51.6u
 * comparator tail line, 20 uA
 XMn1 n1 ng vss vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMs1 bp pdb n1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMbp bp bp vdda vdda sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* four 2/0.5 um fingers, the unit finger of the comparator tails
+XMbp bp bp vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 XMu1 bp pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCbp bp vdda cap_cmim w=18.3u l=18.3u
 
@@ -56,23 +23,71 @@ XMfd nd nd rd vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XRd rd vss vss rppd w=0.5u l=30u
 XMd0 nd pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* DAC reference, 10 uA
-XMn3 n3 ng vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* DAC reference, 20 uA
+XMn3 n3 ng vss vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMs3 bpd pdb n3 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMbpd bpd bpd vdda vdda sg13_lv_pmos w=18u l=1u ng=4 as=3.26p ad=3.26p ps=13u pd=13u
+XMbpd bpd bpd vdda vdda sg13_lv_pmos w=4.5u l=1u as=1.31p ad=1.31p ps=9.58u pd=9.58u
 XMu3 bpd pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* two equal DACs on one code: the loop lines, and the replica line alone, so that the
-* loops' edges on bs and bsp cannot move the replica delay while the SAR runs
-Xdacl bpd code0 code1 code2 code3 code4 code5 code6 pd pdb bs bsp vdda vss starvedac
-Xdacr bpd code0 code1 code2 code3 code4 code5 code6 pd pdb bsr bspr vdda vss starvedac
+* gate-line charge of the two mirrors above
+* XMn1 and XMn3 sit in triode in power-down and hand their excess channel charge to ng when they
+* saturate at release. This MOS capacitor at the same length takes it back as pdh falls.
+XMc0 pdh ng pdh vss sg13_lv_nmos w=3.2u l=2u as=0.928p ad=0.928p ps=6.98u pd=6.98u
+
+* starving DAC: 12 uA floor plus (127 - code) x 0.56 uA into the bs diode, so a higher code
+* gives a slower line. Each bit is steered to bs or to ground and never switched off, because a
+* source that drops out of saturation hands its channel charge to bpd, which then takes tens of
+* ns to recover.
+XMdf bs bpd vdda vdda sg13_lv_pmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.4u pd=11.8u
+XMda0 da0 bpd vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMda1 da1 bpd vdda vdda sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMda2 da2 bpd vdda vdda sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMda3 da3 bpd vdda vdda sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMda4 da4 bpd vdda vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMda5 da5 bpd vdda vdda sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+XMda6 da6 bpd vdda vdda sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+
+* bit steering: to bs when the code bit is 0, to ground when it is 1
+XGcb0 cb0 code0 vdda vss sg13g2_inv_1
+XGcb1 cb1 code1 vdda vss sg13g2_inv_1
+XGcb2 cb2 code2 vdda vss sg13g2_inv_1
+XGcb3 cb3 code3 vdda vss sg13g2_inv_1
+XGcb4 cb4 code4 vdda vss sg13g2_inv_1
+XGcb5 cb5 code5 vdda vss sg13g2_inv_1
+XGcb6 cb6 code6 vdda vss sg13g2_inv_1
+XMdw0 bs code0 da0 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdw1 bs code1 da1 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdw2 bs code2 da2 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdw3 bs code3 da3 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdw4 bs code4 da4 vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMdw5 bs code5 da5 vdda sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMdw6 bs code6 da6 vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMdx0 vss cb0 da0 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdx1 vss cb1 da1 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdx2 vss cb2 da2 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdx3 vss cb3 da3 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdx4 vss cb4 da4 vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMdx5 vss cb5 da5 vdda sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMdx6 vss cb6 da6 vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* bs diode, equal to each stage's starving NMOS, shared by the P, N and replica lines
+* The diode is tied directly and switched at its source, because a pass gate between gate and
+* drain is nearly off at 0.4..0.6 V and left bs settling for tens of ns at ss_cold.
+XMbs bs bs nfoot vss sg13_lv_nmos w=11.2u l=0.35u ng=4 as=2.97p ad=2.13p ps=18.9u pd=12.7u
+XMf1 nfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMu4 bs pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* bsp diode fed by a copy of the DAC current; in power-down bsp goes to 0 so every tap is driven
+XMn5 n5 bs vss vss sg13_lv_nmos w=11.2u l=0.35u ng=4 as=2.97p ad=2.13p ps=18.9u pd=12.7u
+XMs5 bsp pdb n5 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMbsp bsp bsp phead vdda sg13_lv_pmos w=22.4u l=0.35u ng=4 as=5.94p ad=4.26p ps=35.7u pd=23.9u
+XMh1 phead pd vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMd5 bsp pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * bias lines across the core (leave when drawn)
 Cwng ng vss 50f
 Cwbp bp vss 50f
-Cwbs bs vss 100f
-Cwbsp bsp vss 100f
-Cwbsr bsr vss 50f
-Cwbspr bspr vss 50f
+Cwbs bs vss 150f
+Cwbsp bsp vss 150f
 Cwnd nd vss 30f
 .ends bias

@@ -1,18 +1,43 @@
-* Replica clock gate and phase flip-flop
+* Replica launch and phase detector
 .subckt replica clk en lin o15 early vddd_sw vdda vss
-* clock enable, the same gate that drives each loop's line
-XGen lin clk en vdda vss sg13g2_and2_1
+* launch counter: q0 is high for one cycle in three, q1 follows it by one cycle
+XGnext d0 q0 q1 vddd_sw vss sg13g2_nor2_1
+XF0 q0 clk d0 en vddd_sw vss sg13g2_dfrbpq_1
+XF1 q1 clk q0 en vddd_sw vss sg13g2_dfrbpq_1
+
+* line driver, the same gate that drives each loop's line
+XGen lin q0 en vdda vss sg13g2_and2_1
 
 * o15 sees the loop's pulse and lockout gates as dummies, so T_p matches
-XGd1 nc1 o15 vss vdda vss sg13g2_xor2_1
-XGd2 nc2 o15 vss vdda vss sg13g2_xnor2_1
+XGd1 nc1 vss o15 vdda vss sg13g2_xor2_1
+XGd2 nc2 vss o15 vdda vss sg13g2_xnor2_1
 
-* o15 is the clock delayed by the line, so early = 1 when the delay is shorter than one period.
-* The flip-flop clock is delayed by two buffers, about its setup time, so that T_p lands just above Ts.
-XGc1 clkd1 clk vddd_sw vss sg13g2_buf_1
-XGc2 clkd clkd1 vddd_sw vss sg13g2_buf_1
-* two gate loads on clkd add 10 to 15 ps, which centres T_p in 1.00..1.05 Ts over the corners
-XGl1 nc3 clkd vddd_sw vss sg13g2_inv_1
-XGl2 nc4 clkd vddd_sw vss sg13g2_inv_1
-XFph early clkd o15 vddd_sw vddd_sw vss sg13g2_dfrbpq_1
+* arbiter: whichever of o15 and q1 rises first holds its side low until both fall again
+* A flip-flop sampling o15 on q1 would add its setup time, 100 to 300 ps over the corners and
+* supply, to the threshold. The arbiter has no such offset, and its o15 input has the gate
+* width of a sampler's D pin, so o15 is loaded as in each loop. q1 reaches it one launch gate
+* earlier than o15 would for a delay of one period, which puts the pulse width, with the
+* loop's pulse gate, at about Ts.
+XMxp1 xs o15 vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMxp2 xs ys vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMxn1 xs o15 xm vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMxn2 xm ys vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMyp1 ys q1 vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMyp2 ys xs vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMyn1 ys q1 ym vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMyn2 ym xs vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+
+* equal loads on both arbiter outputs; ys high means o15 came first
+XGxb xb xs vdda vss sg13g2_inv_1
+XGyb yb ys vdda vss sg13g2_inv_1
+
+* capture three buffer delays after q1, when the arbiter has decided, and hold for three cycles
+XGc1 c1 q1 vddd_sw vss sg13g2_buf_1
+XGc2 c2 c1 vddd_sw vss sg13g2_buf_1
+XGc3 c3 c2 vddd_sw vss sg13g2_buf_1
+XFph earlyb c3 yb vddd_sw vddd_sw vss sg13g2_dfrbpq_1
+XGout early earlyb vddd_sw vss sg13g2_inv_1
+
+* tap wire to the arbiter, as long as a loop's to its sampler (leave when drawn)
+Cwo15 o15 vss 4.5f
 .ends replica

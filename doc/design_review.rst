@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
+The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, and a reading of the first circuit with its CI waveforms added V1 to V3. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,18 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - medium
      - The flow must constrain the sample, ``early`` and ``rst_n`` inputs with minimum and maximum arrival times measured from the sampler, replica and power blocks at each corner, relative to clk_g.
      - *open*: the OpenROAD flow is not built yet.
+   * - V1
+     - The SAR trims the replica on its own DAC copy while the P and N lines run on another, 2.5..3 % of T_p apart (one sigma), and the replica's last tap lacks the sampler pin and tap wire of a loop's. Five mismatch samples at a fixed code gave 0.979..1.065 Ts on one line.
+     - high
+     - One steered DAC and one pair of bias diodes drive the P, N and replica lines. The diodes carry four times a stage's starving current, so the shared lines settle within one replica decision although all three lines kick them. The replica's last tap carries a sampler flip-flop pin and a 4.5 fF wire, as each loop's does.
+     - ``calibration`` at every corner with five samples: T_p / Ts of P and N after the real calibration within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``).
+   * - V2
+     - The phase flip-flop reads a line delay below about 0.5 Ts plus its clock delay as late. The first SAR trial lies only 0.15..0.23 ns above that at ff_hot, so a faster corner, a clock duty under 50 % or mismatch ends the SAR at code 1.
+     - high
+     - The replica launches a rising edge once in three cycles from a counter flip-flop and samples its last tap with a clock taken from the next counter flip-flop, one period later. Only rising clock edges are used, and delays up to three periods read unambiguously. The code range spans 0.44..2.4 Ts over the corners, the crossed ones included.
+     - ``replica_phase`` at every corner with 45 % and 55 % clock duty: code 0 reads early and code 127 reads late (rows ``replica_early_fastest``, ``replica_late_slowest``). The deck depends on ``vdd`` alone, so it also runs at the crossed corners.
+   * - V3
+     - The pulse width rises from 1.016 to 1.045 Ts between 150 and 400 ns at tt after the code froze. In power-down the sinks and two mirrors on ng sit in triode, and at release they hand about 85 fC to ng, an 18 mV step that decays over hundreds of ns through the 20 kOhm, 4 pF filter and moves the DAC reference.
+     - high
+     - MOS capacitors at the sinks' length take that charge back as the devices saturate. The sinks' capacitors switch as nd turns the dump follower on, and the mirrors' capacitor switches with PD. The DAC bits are steered rather than switched off, so bpd keeps its charge at every code change.
+     - ``gate_line`` at every corner: ng from reset release to 1 us after release within 1 mV of its final value (row ``gate_line_step``). ``calibration_drift`` at every corner: T_p / Ts of P and N at the end of calibration and 1 us later within 1 % (row ``calibrated_width_drift``).

@@ -12,6 +12,12 @@ Xpower pd clk clk_g rst_n ld0 ld1 ld2 ld3 ld4 ldv dout0 dout1 dout2 dout3 dout4 
 Xlogic clk_g rst_n early 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + ld0 ld1 ld2 ld3 ld4 ldv code0 code1 code2 code3 code4 code5 code6 cal_en 0 pfm_logic_sim
 
+* last-tap samplers with their tap wires, the only sampler load that reaches T_p
+XFsp sp15 clk_g op15 vddd_sw vddd_sw 0 sg13g2_dfrbpq_1
+Cwsp op15 0 4.5f
+XFsn sn15 clk_g on15 vddd_sw vddd_sw 0 sg13g2_dfrbpq_1
+Cwsn on15 0 4.5f
+
 * Load on VDDD_SW of the absent samplers and the co-simulated logic: 30 flip-flops at 20 fF
 * and 3.4 pF of logic, with 2.2 mA at 500 MHz.
 Cswload vddd_sw 0 4p

@@ -22,6 +22,6 @@ Xp vinp vthr xp pulsep op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 o
 + ng nd bp bs bsp pd vdda 0 loop
 Xn vinn vthr xn pulsen on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15
 + ng nd bp bs bsp pd vdda 0 loop
-Xbias ibias ng bp bs bsp bsr bspr nd code0 code1 code2 code3 code4 code5 code6 pd vdda 0 bias
+Xbias ibias ng bp bs bsp nd code0 code1 code2 code3 code4 code5 code6 pd vdda 0 bias
 
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu

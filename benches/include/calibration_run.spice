@@ -1,0 +1,76 @@
+* Calibration run: bias, replica, both lines with their monostables and sinks, power block and logic
+* Power-down is released at 2 ns and the calibration ends near 147 ns. P is held triggered from
+* 40 to 100 ns, so its line fires back to back while the SAR decides its first bits, and N is
+* triggered every 8 ns until 140 ns. At tmeas the replica launches once more at the final code,
+* then P, N, P and N fire one at a time, 4 ns apart, so that no other line is switching while
+* a width is taken. The same four triggers come again at tlate.
+* The deck sets tmeas, tlate, the clock cycles of the first burst (cycles) and the start and
+* cycles of a second burst (restart, recycles).
+
+* supplies, IBIAS and clock
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbiassup biassup 0 {vdd}
+ibias biassup ibias 10u
+ribias biassup ibias 1meg
+vclk clk1 0 pulse(0 {vddd} 1n 50p 50p 950p 2n {cycles})
+vclk2 clk0 clk1 pulse(0 {vddd} {restart} 50p 50p 950p 2n {recycles})
+rclk clk0 clk 50
+vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)
+rpd pd0 pd 50
+
+* triggers
+vtrigp trigp0 0 pwl(0 0 40n 0 40.05n {vdd} 100n {vdd} 100.05n 0
++ {tmeas+6n} 0 {tmeas+6.05n} {vdd} {tmeas+6.5n} {vdd} {tmeas+6.55n} 0
++ {tmeas+14n} 0 {tmeas+14.05n} {vdd} {tmeas+14.5n} {vdd} {tmeas+14.55n} 0
++ {tlate+6n} 0 {tlate+6.05n} {vdd} {tlate+6.5n} {vdd} {tlate+6.55n} 0
++ {tlate+14n} 0 {tlate+14.05n} {vdd} {tlate+14.5n} {vdd} {tlate+14.55n} 0)
+rtrigp trigp0 trigp 200
+vtrign trign1 0 pulse(0 {vdd} 44n 50p 50p 0.45n 8n 13)
+vtrignm trign0 trign1 pwl(0 0
++ {tmeas+10n} 0 {tmeas+10.05n} {vdd} {tmeas+10.5n} {vdd} {tmeas+10.55n} 0
++ {tmeas+18n} 0 {tmeas+18.05n} {vdd} {tmeas+18.5n} {vdd} {tmeas+18.55n} 0
++ {tlate+10n} 0 {tlate+10.05n} {vdd} {tlate+10.5n} {vdd} {tlate+10.55n} 0
++ {tlate+18n} 0 {tlate+18.05n} {vdd} {tlate+18.5n} {vdd} {tlate+18.55n} 0)
+rtrign trign0 trign 200
+
+* X held at VTHR through 50 ohm
+vx x0 0 0.3
+rxp x0 xp 50
+rxn x0 xn 50
+
+* bias and replica
+* A bench gate enables the replica again for one launch at tmeas, so its delay at the final code
+* can be compared with the lines'.
+Xbias ibias ng bp bs bsp nd code0 code1 code2 code3 code4 code5 code6 pd vdda 0 bias
+vrext rext0 0 pwl(0 0 {tmeas} 0 {tmeas+0.05n} {vddd} {tmeas+4.5n} {vddd} {tmeas+4.55n} 0)
+rrext rext0 rext 1k
+XGren ren cal_en rext vddd_sw 0 sg13g2_or2_1
+Xrep clk_g ren rlin ro15 early vddd_sw vdda 0 replica
+Xrline rlin ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 bs bsp vdda 0 delayline
+
+* P and N lines with their monostables and sinks
+Xmonop trigp op15 linp pulsep pd vdda 0 monostable
+Xlinep linp op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 bs bsp vdda 0 delayline
+Xsinkp xp pulsep ng nd pd vdda 0 sink
+Xmonon trign on15 linn pulsen pd vdda 0 monostable
+Xlinen linn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 bs bsp vdda 0 delayline
+Xsinkn xn pulsen ng nd pd vdda 0 sink
+
+* last-tap samplers with their tap wires, the only sampler load that reaches T_p
+XFsp sp15 clk_g op15 vddd_sw vddd_sw 0 sg13g2_dfrbpq_1
+Cwsp op15 0 4.5f
+XFsn sn15 clk_g on15 vddd_sw vddd_sw 0 sg13g2_dfrbpq_1
+Cwsn on15 0 4.5f
+
+* power block and logic; the logic's sampler inputs are held low
+Xpower pd clk clk_g rst_n ld0 ld1 ld2 ld3 ld4 ldv dout0 dout1 dout2 dout3 dout4 dvalid
++ vddd vddd_sw 0 power
+Xlogic clk_g rst_n early 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ ld0 ld1 ld2 ld3 ld4 ldv code0 code1 code2 code3 code4 code5 code6 cal_en 0 pfm_logic_sim
+
+* load on VDDD_SW of the absent samplers and the co-simulated logic
+Cswload vddd_sw 0 4p
+Rswload vddd_sw 0 550
+
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
