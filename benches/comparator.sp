@@ -10,7 +10,7 @@ ibias biassup ibias 10u
 ribias biassup ibias 1meg
 vpd pd 0 0
 vcode code 0 0
-Xbias ibias ng bp bs bsp bsr bspr nd code code code code code code code pd vdda 0 bias
+Xbias ibias ng bp bs bsp nd code code code code code code code pd vdda 0 bias
 
 * VTHR as the macro sees it: 1 kOhm source and the wire between the loops
 vthr vthr0 0 0.3
