@@ -6,8 +6,9 @@ Comparator delay on the loop's own X shapes
 
 vdda vdda 0 {vdd}
 vbiassup biassup 0 {vdd}
+* IBIAS at its nominal 10 uA, without the source resistance of the macro benches, so that the tail
+* current is read against its design value of 40 times IBIAS
 ibias biassup ibias 10u
-ribias biassup ibias 1meg
 vpd pd 0 0
 vcode code 0 0
 Xbias ibias ng bp bs bsp nd code code code code code code code pd vdda 0 bias

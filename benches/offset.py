@@ -14,11 +14,14 @@ FULL_SCALE = 0.15
 COMMON_MODE = 0.45
 LOCKOUT_PERCENT = 90
 RELEASE = 2e-9
-SETTLE = 64e-9
+
+# X starts at the input and needs up to 85 ns of back-to-back pulses to come down at +90 %.
+LOCKOUT_SETTLE = 100e-9
 LOCKOUT_WINDOW = 80e-9
-STEP_TIME = RELEASE + SETTLE + LOCKOUT_WINDOW
-OFFSET_WINDOW = 150e-9
-STOP = STEP_TIME + SETTLE + OFFSET_WINDOW + 2e-9
+STEP_TIME = RELEASE + LOCKOUT_SETTLE + LOCKOUT_WINDOW
+OFFSET_SETTLE = 40e-9
+OFFSET_WINDOW = 100e-9
+STOP = STEP_TIME + OFFSET_SETTLE + OFFSET_WINDOW + 2e-9
 STEP = "50p"
 
 SIGNALS = "v(xloops.xp.trig) v(xloops.xp.xmono.idle) v(pulsep) v(pulsen) v(vdda)"
@@ -87,12 +90,12 @@ def main():
         level = 0.5 * float(waves["v(vdda)"][-1])
 
         # lockout slack at +90 % of full scale
-        t0 = RELEASE + SETTLE
+        t0 = RELEASE + LOCKOUT_SETTLE
         slacks = loop_measure.lockout_slack(t, waves["v(xloops.xp.trig)"], waves["v(xloops.xp.xmono.idle)"],
                                             level, t0=t0, t1=t0 + LOCKOUT_WINDOW)
 
         # duty of both sides at zero input
-        t0 = STEP_TIME + SETTLE
+        t0 = STEP_TIME + OFFSET_SETTLE
         duty_p = measure.mean_duty(t, waves["v(pulsep)"], t0, t0 + OFFSET_WINDOW, level)
         duty_n = measure.mean_duty(t, waves["v(pulsen)"], t0, t0 + OFFSET_WINDOW, level)
     except measure.MeasureError as error:

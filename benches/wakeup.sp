@@ -12,7 +12,34 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(dvalid) v(clk) v(pulsep) v(pulsen) v(vddd_sw) v(rst_n) v(vdda) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 20p 400n 0 20p
+* 50 ps steps: the widths below are measured here, where ngspice interpolates at its own time
+* points; read from the written record at this step they came out 0.7 % long.
+tran 20p 400n 0 50p
 wrdata wakeup.txt v(pd) v(dvalid) v(clk) v(pulsep) v(pulsen) v(vddd_sw) v(rst_n) v(vdda) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+
+* T_p / Ts: mean width of the P pulses that rise and fall within the last 100 ns
+let half = v(vdda)[0]/2
+let tp_count = 0
+let tp_sum = 0
+let tp_more = 1
+while tp_more > 0.5
+  let tp_index = tp_count + 1
+  let tp_rise = -1
+  meas tran tp_rise when v(pulsep)=$&half rise=$&tp_index td=300n
+  let tp_fall = -1
+  if tp_rise > 0
+    meas tran tp_fall when v(pulsep)=$&half fall=1 td=$&tp_rise
+  end
+  if tp_fall > 0
+    let tp_sum = tp_sum + tp_fall - tp_rise
+    let tp_count = tp_count + 1
+  else
+    let tp_more = 0
+  end
+end
+let tp_ratio = tp_sum / tp_count / 2n
+print tp_count
+print tp_ratio
+rusage totaltime
 .endc
 .end

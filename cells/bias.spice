@@ -10,22 +10,27 @@ XRng ibias ng vss rppd w=0.5u l=38u
 XCng ng vss cap_cmim w=51.6u l=51.6u
 
 * comparator tail line, 20 uA
-XMn1 n1 ng vss vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMs1 bp pdb n1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* four 4/1 um fingers, the unit finger of the comparator tails
-XMbp bp bp vdda vdda sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+* two 2/2 um fingers, the IBIAS diode's unit: a single 4 um finger gave 2.17 times its current
+* through the narrow-width threshold shift, not 2
+XMn1 n1 ng vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.88p ad=0.58p ps=6.88u pd=2.58u
+* 4 um switch: a 1 um one dropped 0.18 V at ss_cold and took 6 % off the line
+XMs1 bp pdb n1 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* four 6/1 um fingers, the unit finger of the comparator tails
+XMbp bp bp vdda vdda sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 XMu1 bp pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCbp bp vdda cap_cmim w=18.3u l=18.3u
 
 * dump follower gate: diode on 15 kOhm plus heads, so the dump node sits near X when the sink is on it
-XMp2 nd bp vdda vdda sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* two 6/1 um fingers of the bp diode's unit, 10 uA
+XMp2 nd bp vdda vdda sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 XMfd nd nd rd vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XRd rd vss vss rppd w=0.5u l=30u
 XMd0 nd pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * DAC reference, 20 uA
-XMn3 n3 ng vss vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMs3 bpd pdb n3 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* the same two fingers and switch as the tail line
+XMn3 n3 ng vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.88p ad=0.58p ps=6.88u pd=2.58u
+XMs3 bpd pdb n3 vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMbpd bpd bpd vdda vdda sg13_lv_pmos w=4.5u l=1u as=1.31p ad=1.31p ps=9.58u pd=9.58u
 XMu3 bpd pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 

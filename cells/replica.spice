@@ -31,10 +31,11 @@ XMyn2 ym xs vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd
 XGxb xb xs vdda vss sg13g2_inv_1
 XGyb yb ys vdda vss sg13g2_inv_1
 
-* capture three buffer delays after q1, when the arbiter has decided, and hold for three cycles
-XGc1 c1 q1 vddd_sw vss sg13g2_buf_1
-XGc2 c2 c1 vddd_sw vss sg13g2_buf_1
-XGc3 c3 c2 vddd_sw vss sg13g2_buf_1
+* capture at the falling clock edge while q1 is high, half a period after the arbiter has decided
+* Three buffers after q1 (170 ps) left the flip-flop inside its setup time at tt, so a late line
+* still read early. clkb falls before q1 rises at the same edge, so the AND does not glitch.
+XGcb clkb clk vddd_sw vss sg13g2_inv_1
+XGc3 c3 q1 clkb vddd_sw vss sg13g2_and2_1
 XFph earlyb c3 yb vddd_sw vddd_sw vss sg13g2_dfrbpq_1
 XGout early earlyb vddd_sw vss sg13g2_inv_1
 

@@ -52,7 +52,7 @@ def test_sar_inverted_sense_is_caught():
 
 def test_circuit_text():
     text = trim.circuit(inp="ap", inn="an")
-    assert re.search(r"^Xloops ap an vthr ibias pd clk cal_en early code0 code1 code2 code3 code4 code5 code6$",
+    assert re.search(r"^Xloops ap an vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4 code5 code6$",
                      text, re.M)
     assert "+ xp xn pulsep pulsen vddd vdda 0 loops" in text
     assert len(re.findall(r"^Cs[pn]\d+ o[pn]\d+ 0 5\.9f$", text, re.M)) == 30
@@ -81,8 +81,13 @@ def test_input_param_drops_below_threshold():
 
 def test_search_text():
     text = trim.search("50p")
-    assert "tran 50p 1.82e-08 0 50p" in text
-    assert "meas tran trim_early find v(early) at=1.8e-08" in text
+    assert "tran 50p 1.122e-07 0 50p" in text
+    assert "stop when time > 1.6e-08" in text
+    assert "stop when time > $&trim_end" in text
+    assert "let trim_trial = 64" in text
+    assert text.count("reset") == 1
+    for bit in range(7):
+        assert f"alter vc{bit} dc = $&trim_level" in text
     assert "let trim_bit = 64" in text
     assert text.index("alterparam quiet = 1") < text.index("while trim_bit >= 1")
     tail = text[text.index("* release the loops"):]
@@ -92,10 +97,11 @@ def test_search_text():
 
 def test_search_reads_between_clock_edges():
     # clock edges fall on odd nanoseconds, and the read must sit half a period after one
-    read = trim.FIRST_EDGE + (trim.HOLD_CYCLES + 0.5) * trim.PERIOD
-    phase = ((read - trim.FIRST_EDGE) / trim.PERIOD) % 1.0
-    assert phase == pytest.approx(0.5)
-    assert f"at={read:.4g}" in trim.search()
+    for step in range(1, trim.BITS + 1):
+        read = step * trim.TRIAL
+        phase = ((read - trim.FIRST_EDGE) / trim.PERIOD) % 1.0
+        assert phase == pytest.approx(0.5)
+    assert "pulse(0 {vddd*cal} 1e-09 50p 50p 9.5e-10 2e-09)" in trim.circuit()
 
 
 # reading the result
@@ -124,8 +130,9 @@ trim search on a stand-in replica
 .param vddd=1.2 first_slow={first_slow}
 .param code=64 cal=1 quiet=1 wake=0
 vddd vddd 0 {{vddd}}
-vearly early 0 {{code < first_slow ? vddd : 0}}
-rearly early 0 1k
+{sources}
+bcode code 0 v = (v(c00) + 2*v(c10) + 4*v(c20) + 8*v(c30) + 16*v(c40) + 32*v(c50) + 64*v(c60)) / {{vddd}}
+bearly early 0 v = v(code) < {{first_slow - 0.5}} ? {{vddd}} : 0
 .control
 save v(early) v(vddd)
 {search}
@@ -136,7 +143,8 @@ save v(early) v(vddd)
 
 def run_fake(tmp_path, first_slow):
     deck = tmp_path / f"fake_{first_slow}.sp"
-    deck.write_text(FAKE_DECK.format(first_slow=first_slow, search=trim.search()))
+    sources = "\n".join(line for line in trim.circuit().splitlines() if re.match(r"vc\d ", line))
+    deck.write_text(FAKE_DECK.format(first_slow=first_slow, sources=sources, search=trim.search()))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
                             timeout=120, check=False)
     assert result.returncode == 0, result.stdout + result.stderr

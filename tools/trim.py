@@ -7,10 +7,13 @@ BITS = 7
 MIDSCALE = 1 << (BITS - 1)
 TOP = (1 << BITS) - 1
 
-# The SAR holds each trial for 8 clock cycles, so each step runs as long.
+# The SAR holds each trial for 8 clock cycles, so each step runs as long. The steps follow one
+# another in one transient, as the SAR's do, and each reads the replica half a period after the
+# last rising edge of its hold.
 HOLD_CYCLES = 8
 PERIOD = 2e-9
 FIRST_EDGE = 1e-9
+TRIAL = HOLD_CYCLES * PERIOD
 
 # Inputs below VTHR keep both loops idle, so only the replica line toggles.
 QUIET_INPUT = 0.2
@@ -58,7 +61,8 @@ def circuit(inp="vinp", inn="vinn"):
 * trim controls, changed by alterparam between runs
 .param code={MIDSCALE} cal=1 quiet=1 wake=0
 
-* power-down released at 2 ns when wake = 1, otherwise active from the operating point
+* power-down released at 2 ns when wake = 1, otherwise active from the operating point (the trim
+* search runs with wake = 1)
 vpd pd0 0 pwl(0 {{vddd*wake}} 2n {{vddd*wake}} 2.05n 0)
 rpd pd0 pd 50
 
@@ -67,8 +71,12 @@ vcal cal0 0 {{vddd*cal}}
 rcal cal0 cal_en 1k
 {bits}
 
-* both loops, bias and replica; the replica runs from the bench clock and VDDD
-Xloops {inp} {inn} vthr ibias pd clk cal_en early code0 code1 code2 code3 code4 code5 code6
+* replica clock, stopped with cal so that the measurement does not pay for its edges
+vclkr clkr0 0 pulse(0 {{vddd*cal}} {FIRST_EDGE:.4g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})
+rclkr clkr0 clkr 50
+
+* both loops, bias and replica; the replica runs from VDDD
+Xloops {inp} {inn} vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4 code5 code6
 + {taps_p}
 + {taps_n}
 + xp xn pulsep pulsen vddd vdda 0 loops
@@ -90,33 +98,50 @@ def search(step="50p"):
 
     The caller resets and runs its measurement next. v(early) and v(vddd) must be saved.
     """
-    # Read the flip-flop half a period after the last edge of the hold, where it is steady.
-    read = FIRST_EDGE + (HOLD_CYCLES + 0.5) * PERIOD
-    stop = read + 0.2e-9
+    stop = BITS * TRIAL + 0.2e-9
+    bits = "\n".join(
+        f"  let trim_level = $trim_supply*(floor(trim_trial/{1 << bit})-2*floor(trim_trial/{2 << bit}))\n"
+        f"  alter vc{bit} dc = $&trim_level" for bit in range(BITS))
     return f"""\
 * trim search
-* Each step starts active from the operating point at its trial code, so the bias lines begin
-* settled, whereas the SAR after a wake-up judges its trials while the bias still moves.
+* The operating point is taken in power-down, which has one solution; an operating point of the
+* active loops failed to converge on a mismatch sample. Power-down is released at 2 ns, and the
+* trials run back to back in one transient, as the SAR's do. The transient stops at the end of each trial, reads the replica and sets the
+* next code by alter, so the netlist is parsed once and solved for an operating point once.
 alterparam quiet = 1
 alterparam cal = 1
-alterparam wake = 0
+alterparam wake = 1
+alterparam code = {MIDSCALE}
+reset
 let trim_decided = 0
 let trim_bit = {MIDSCALE}
+let trim_trial = {MIDSCALE}
+let trim_level = 0
+let trim_end = {TRIAL:.4g}
+op
+let trim_rail = v(vddd)
+set trim_supply = "$&trim_rail"
+stop when time > {TRIAL:.4g}
+tran {step} {stop:.4g} 0 {step}
 while trim_bit >= 1
-  let trim_trial = trim_decided + trim_bit
-  alterparam code = $&trim_trial
-  reset
-  tran {step} {stop:.4g} 0 {step}
-  meas tran trim_early find v(early) at={read:.4g}
-  meas tran trim_supply find v(vddd) at={read:.4g}
-  if trim_early > 0.5 * trim_supply
+  let trim_early = v(early)[length(v(early)) - 1]
+  if trim_early > 0.5 * $trim_supply
     let trim_decided = trim_trial
     echo "trim: code $&trim_trial reads early"
   else
     echo "trim: code $&trim_trial reads late"
   end
   let trim_bit = floor(trim_bit / 2)
+  if trim_bit >= 1
+    let trim_trial = trim_decided + trim_bit
+{bits}
+    let trim_end = trim_end + {TRIAL:.4g}
+    delete all
+    stop when time > $&trim_end
+    resume
+  end
 end
+delete all
 
 * step one code up, as the SAR does
 if trim_decided < {TOP}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Wake-up figures: data-valid time, settling or first codes, T_p / Ts, reset against the switched rail
+# Wake-up figures: data-valid time, settling or first codes, reset against the switched rail
+# (T_p / Ts is measured in the deck)
 # The settled values come from the last 100 ns of the record, which must lie after the early window.
 
 import argparse
@@ -63,12 +64,11 @@ def figures(waves, full_scale):
     if full_scale:
         return out
 
-    # N-side settling and the calibrated pulse width
+    # N-side settling
     pulse_n = waves["v(pulsen)"]
     check_apart(first_pulses_end(t, pulse_n, t_valid, level), settled_window[0])
     settled_n = measure.settled_duty(t, pulse_n, *settled_window, level)
     out["settle_pct"] = measure.settle_error(t, pulse_n, t_valid, level, FIRST_PULSES, settled=settled_n)
-    out["tp_ratio"] = measure.pulse_width_ratio(t, waves["v(pulsep)"], clk, level, *settled_window)
     code = [float(waves[f"v(code{index})"][-1]) > level for index in range(7)]
     out["calibrated_code"] = sum(bit << index for index, bit in enumerate(code))
     return out
