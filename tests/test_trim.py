@@ -81,8 +81,8 @@ def test_input_param_drops_below_threshold():
 
 def test_search_text():
     text = trim.search("50p")
-    assert "tran 50p 1.122e-07 0 50p" in text
-    assert "stop when time > 1.6e-08" in text
+    assert "tran 50p 1.442e-07 0 50p" in text
+    assert "stop when time > 4.8e-08" in text
     assert "stop when time > $&trim_end" in text
     assert "let trim_trial = 64" in text
     assert text.count("reset") == 1
@@ -98,7 +98,7 @@ def test_search_text():
 def test_search_reads_between_clock_edges():
     # clock edges fall on odd nanoseconds, and the read must sit half a period after one
     for step in range(1, trim.BITS + 1):
-        read = step * trim.TRIAL
+        read = trim.SETTLE + step * trim.TRIAL
         phase = ((read - trim.FIRST_EDGE) / trim.PERIOD) % 1.0
         assert phase == pytest.approx(0.5)
     assert "pulse(0 {vddd*cal} 1e-09 50p 50p 9.5e-10 2e-09)" in trim.circuit()

@@ -15,6 +15,11 @@ PERIOD = 2e-9
 FIRST_EDGE = 1e-9
 TRIAL = HOLD_CYCLES * PERIOD
 
+# The first trial starts 32 ns after power-down is released, as the SAR starts after the reset
+# release. Started at once, it read late at tt on bias that had not settled, and the search
+# ended 35 codes low.
+SETTLE = 32e-9
+
 # Inputs below VTHR keep both loops idle, so only the replica line toggles.
 QUIET_INPUT = 0.2
 
@@ -98,7 +103,7 @@ def search(step="50p"):
 
     The caller resets and runs its measurement next. v(early) and v(vddd) must be saved.
     """
-    stop = BITS * TRIAL + 0.2e-9
+    stop = SETTLE + BITS * TRIAL + 0.2e-9
     bits = "\n".join(
         f"  let trim_level = $trim_supply*(floor(trim_trial/{1 << bit})-2*floor(trim_trial/{2 << bit}))\n"
         f"  alter vc{bit} dc = $&trim_level" for bit in range(BITS))
@@ -117,11 +122,11 @@ let trim_decided = 0
 let trim_bit = {MIDSCALE}
 let trim_trial = {MIDSCALE}
 let trim_level = 0
-let trim_end = {TRIAL:.4g}
+let trim_end = {SETTLE + TRIAL:.4g}
 op
 let trim_rail = v(vddd)
 set trim_supply = "$&trim_rail"
-stop when time > {TRIAL:.4g}
+stop when time > {SETTLE + TRIAL:.4g}
 tran {step} {stop:.4g} 0 {step}
 while trim_bit >= 1
   let trim_early = v(early)[length(v(early)) - 1]
