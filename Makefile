@@ -45,7 +45,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pembroke_pulse.toml
 
-.PHONY: setup typical unit-test test signoff plots sndr-corners
+.PHONY: setup typical unit-test test signoff plots sndr-corners crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -72,6 +72,10 @@ test: logic unit-test reset-test logic-test signoff
 # Transistor SNDR of 2048 samples at every corner, side by side on three cores; too long for CI
 sndr-corners:
 	$(PYTHON) tools/sndr_corners.py
+
+# Shortest bench of each block at the crossed corners, six side by side; writes doc/crossed_corners.md
+crossed:
+	$(PYTHON) tools/crossed.py
 
 # Datasheet plots from the last sign-off run (needs matplotlib)
 plots:

@@ -16,9 +16,9 @@ COMMON_MODE = 0.45
 RELEASE = 2e-9
 PERIOD = 2e-9
 SETTLE = 32 * PERIOD
-# 128 cycles: at +-90 % of full scale one pulse more or less moves the rate by 0.4 % of span, under the
-# 1.5 % of the rate row, and the duty comes from clipped pulse times, which have no such step.
-WINDOW = 128 * PERIOD
+# 100 cycles: at +-90 % of full scale one pulse more or less moves the rate by 0.55 % of span, under
+# the 1.5 % of the rate row, and the duty comes from clipped pulse times, which have no such step.
+WINDOW = 100 * PERIOD
 STOP = RELEASE + SETTLE + WINDOW + 2 * PERIOD
 
 # A 50 ps step keeps the five levels inside the CI budget. Against 20 ps the line delays run

@@ -20,6 +20,9 @@ Xmacro vinp vinn vthr ibias clk pd dout0 dout1 dout2 dout3 dout4 dvalid vdda vdd
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 .control
 set num_threads=1
+* With the logic's XSPICE devices ngspice lowers trtol from 7 to 1, which doubled the time
+* points; keep the time-step control of the analog-only benches.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vddd) v(clk) i(vdda) i(vddd) v(pd) v(xmacro.pulsep) v(xmacro.pulsen) v(ibias) v(vdda) v(dout0) v(dvalid)

@@ -9,6 +9,9 @@ Wake-up at +50 % of full scale
 
 .control
 set num_threads=1
+* With the logic's XSPICE devices ngspice lowers trtol from 7 to 1, which doubled the time
+* points; keep the time-step control of the analog-only benches.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(dvalid) v(clk) v(pulsep) v(pulsen) v(vddd_sw) v(rst_n) v(vdda) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, and a reading of the first circuit with its CI waveforms added V1 to V3. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
+The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, and a reading of the first circuit with its CI waveforms added V1 to V6 and W1 to W5. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,48 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - high
      - MOS capacitors at the sinks' length take that charge back as the devices saturate. The sinks' capacitors switch as nd turns the dump follower on, and the mirrors' capacitor switches with PD. The DAC bits are steered rather than switched off, so bpd keeps its charge at every code change.
      - ``gate_line`` at every corner: ng from reset release to 1 us after release within 1 mV of its final value (row ``gate_line_step``). ``calibration_drift`` at every corner: T_p / Ts of P and N at the end of calibration and 1 us later within 1 % (row ``calibrated_width_drift``).
+   * - V4
+     - The linearity rows judge the duty, while the code is 15 Ts times the pulse rate. T_p / Ts moved from 1.011 at -90 % to 1.029 at +90 % of full scale at ff_hot, which bends the code and not the duty.
+     - medium
+     - ``dc_levels`` prints T_p / Ts of both sides at each level and the endpoint-fit error of the P minus N pulse rate.
+     - ``dc_levels`` at every corner: rate linearity within 1.5 % of span (row ``rate_linearity``).
+   * - V5
+     - The comparator tail had 10 um fingers and mirrored a single 8 um finger.
+     - medium
+     - The tail is 80 fingers of 6/1 um and its reference diode four of the same fingers. The 20 uA line is taken from the IBIAS diode by two fingers of the diode's own 2/2 um unit, because one 4 um finger gave 2.17 times the diode current.
+     - ``comparator`` at every corner with five samples: tail current within 10 % of 400 uA (row ``comparator_tail``). The planted fault ``tail_reference`` (a six-finger reference) must fail that row.
+   * - V6
+     - The first comparator started the pulse about 2 ns after X crossed VTHR and released its output 1.1 to 2.1 ns after X fell back, so a third of the pulses fired again on a stale trigger and both loops converted a sine at 29 to 33 dB.
+     - critical
+     - A new comparator: PMOS pair with diode loads and a light cross pair, a level shift, four resistor-loaded current-mode stages (two with a lead network) and a mirror output stage, at 0.3 to 0.5 ns each way.
+     - ``comparator`` at every corner with five samples: delay from the sample's own trip point at 2 and 7.5 mV/ns rising and 7.5 and 15 mV/ns falling, at most 0.7 ns (rows ``comparator_rise_2``, ``comparator_rise_7p5``, ``comparator_fall_7p5``, ``comparator_fall_15``). ``dc_levels`` at every corner: no refires (row ``refires``). ``sndr_tran`` at tt: at least 47 dB (row ``sndr_transistor_typical``), and ``make sndr-corners`` at every corner with 2048 samples.
+   * - W1
+     - A delay measured from VTHR fails on the comparator's offset, which the loop does not see, and a refire count of 0 passes at 1 ps of slack.
+     - high
+     - Each delay is measured from the trip point that the same run finds with a slow ramp, and the lockout slack is a row of its own.
+     - ``comparator`` as for V6. ``offset`` at every corner with five samples: slack from trig falling to the line becoming idle, at least 0.3 ns at +90 % of full scale (row ``lockout_slack``).
+   * - W2
+     - A T_p floor of 1.00 Ts fails on the line-to-line mismatch of the starved stages, although the loop converts as well at 0.98 Ts.
+     - high
+     - The rows after the real calibration hold 0.98 to 1.05 Ts, and the replica-to-line difference is reported on its own.
+     - ``calibration`` as for V1.
+   * - W3
+     - The drift of V3 cannot be waited out, because DVALID comes at 167 ns of the 200 ns allowed.
+     - high
+     - The gate-line charge is cancelled at release (see V3).
+     - ``gate_line`` and ``calibration_drift`` as for V3.
+   * - W4
+     - Shortening the wake-up records would put the settled window on top of the first eight pulses after DVALID.
+     - medium
+     - The wake-up records keep their length, and the post script fails when the two windows overlap.
+     - ``wakeup`` at every corner; unit test of the overlap check.
+   * - W5
+     - The added sampled rows cannot fit the CI time on long benches.
+     - high
+     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``calibration``, ``sink_kick``), widths and crossings are measured inside ngspice, and the long benches take 50 ps steps.
+     - The CI log prints each bench's time; the README gives the total.
+   * - C1
+     - ``dc_levels`` and ``offset`` ran at calibration codes typed in per corner, which are wrong for a mismatch sample or an extracted netlist.
+     - medium
+     - Each run finds its code with a trim search of the replica in the same ngspice run, which keeps the mismatch sample.
+     - ``dc_levels`` and ``offset`` print the code they found.
