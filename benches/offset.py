@@ -24,7 +24,7 @@ OFFSET_WINDOW = 80e-9
 STOP = STEP_TIME + OFFSET_SETTLE + OFFSET_WINDOW + 2e-9
 STEP = "50p"
 
-SIGNALS = "v(xloops.xp.trig) v(xloops.xp.xmono.idle) v(pulsep) v(pulsen) v(vdda)"
+SIGNALS = "v(xp) v(vthr) v(xloops.xp.trig) v(xloops.xp.xmono.idle) v(pulsep) v(pulsen) v(vdda)"
 
 
 def inputs():

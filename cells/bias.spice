@@ -22,7 +22,10 @@ XCbp bp vdda cap_cmim w=18.3u l=18.3u
 
 * dump follower gate: diode on 15 kOhm plus heads, so the dump node sits near X when the sink is on it
 * two 6/1 um fingers of the bp diode's unit, 10 uA
-XMp2 nd bp vdda vdda sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+XMp2 nd bp p2s vdda sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+* source switch, 1 mV at 10 uA: in power-down bp rises slowly on the tails' 9 pF of gate, and
+* until then the mirror fed XMd0 from VDDA, 5 uA still at 250 ns at ff_hot
+XMp2s p2s pd vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMfd nd nd rd vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XRd rd vss vss rppd w=0.5u l=30u
 XMd0 nd pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

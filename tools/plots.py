@@ -66,12 +66,34 @@ def wakeup():
     fig.savefig(os.path.join(OUT, "wakeup.png"), dpi=80)
 
 
+def loop():
+    """X, trig and the pulse of the P loop at +90 % of full scale, tt, first mismatch sample."""
+    waves = measure.read_waves(os.path.join(RUN, "offset", "tt_sample_1", "offset.txt"))
+    t = waves["time"] * 1e9
+    shown = (t >= 150) & (t <= 170)
+    fig, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
+    axes[0].plot(t[shown], 1e3 * (waves["v(xp)"] - waves["v(vthr)"])[shown], linewidth=0.8)
+    axes[0].set_ylabel("X - VTHR (mV)")
+    axes[1].plot(t[shown], waves["v(xloops.xp.trig)"][shown], linewidth=0.8)
+    axes[1].set_ylabel("trig")
+    axes[2].plot(t[shown], waves["v(pulsep)"][shown], linewidth=0.8)
+    axes[2].set_ylabel("pulse")
+    for axis in axes:
+        axis.grid(True)
+    axes[-1].set_xlabel("time (ns)")
+    fig.suptitle("loop P at +90 % of full scale, offset bench, tt sample 1, transistor schematic", fontsize=10)
+    fig.text(0.01, 0.005, STAMP, fontsize=6)
+    fig.savefig(os.path.join(OUT, "loop.png"), dpi=80)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     print("plots: transfer", flush=True)
     transfer()
     print("plots: wake-up", flush=True)
     wakeup()
+    print("plots: loop", flush=True)
+    loop()
     return 0
 
 

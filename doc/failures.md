@@ -43,7 +43,10 @@ With both loops and the replica on transistors at the trimmed code, dc_levels co
 The trim search of the replica, which steps from a settled operating point at each trial code, ends at code 101 at tt with a 20 ps step and at code 100 with a 50 ps step. With 50 ps, code 100 is the first code that reads late, with a replica delay of 1.946 ns (0.973 Ts) after eight cycles, so the phase flip-flop decides about 60 ps short of Ts. In the dc_levels window (66 to 466 ns after release) the loop lines then run at 0.951 to 0.959 Ts at tt and 0.920 to 0.937 Ts at ff_hot (20 ps step, codes 101 and 109), below the floor of 0.98 Ts that the calibration is held to, and at 0.984 to 0.988 Ts at ss_cold (code 50). The searches end 2 to 5 codes below the codes that the SAR reached in the wake-up runs (103, 111 and 55). The decision point belongs to the replica's flip-flop clock delay, and the lines' drift after release to the bias settling (design review V1 and V3).
 
 ## Time step of the long benches
-A 50 ps largest step does not reproduce a 20 ps step closely enough for the DC levels, although every crossing is now measured inside ngspice. At tt and the same code (101), the line delays run 0.7 % longer at 50 ps, and the duty of the busy side at +-90 % of full scale moves by 0.16 % of span, while -45 %, 0 and +45 % agree within 0.004 %. The search itself can end one code away, and with the code that each run found (101 at 20 ps, 100 at 50 ps) the linearity read 0.99 and 0.86 % of span. The shift is in the solution, not in reading the waveform, so dc_levels keeps 20 ps, at 1.6 times the run time (3,259 s against 2,054 s at tt with about ten runs side by side). sndr_tran uses 50 ps, because a 20 ps record of 1024 samples would take an estimated 50 minutes. Its figure read 32.3 dB at 50 ps (code 100, 1,939 s) and 33.8 dB at 100 ps (code 99, 1,693 s), so even the 50 ps record misses the 25 minutes that a single CI run is allowed.
+A 50 ps largest step does not reproduce a 20 ps step exactly. At tt and the same code (101) the line delays ran 0.7 % longer at 50 ps, and the duty of the busy side at +-90 % of full scale moved by 0.16 % of span, while -45 %, 0 and +45 % agreed within 0.004 %. The shift is in the solution, not in reading the waveform. The linearity rows carry 0.16 % easily, so dc_levels, offset, sndr_tran and the whole-macro benches take 50 ps steps, and every width that a row judges is measured inside ngspice.
+
+## Co-simulated benches twice as slow
+With the logic's XSPICE bridges in the circuit, ngspice lowers trtol from 7 to 1 for the whole transient, which doubled the time points (2,110 against 1,108 in 40 ns of the calibration circuit at tt). `set xtrtol=7` in each co-simulated deck keeps the time-step control of the analog-only benches, and took the same 40 ns from 95 s to 58 s.
 
 ## Comparator too slow for a level-triggered loop
 The first comparator (PMOS pair with a mirror load, one NMOS gain stage, an inverter and a NOR) started the pulse about 2 ns after X crossed VTHR and released trig 1.1 to 2.1 ns after X fell back, so the monostable fired again on a stale trigger after a third of the pulses, and both loops converted a sine at 29 to 33 dB. On the comparator bench it gave 1.8 ns rising at 2 mV/ns and did not switch at all on the 7.5 mV/ns triangle (tt). Its single-ended first stage swung rail to rail, and the slow recovery of that node set the delay.
@@ -61,3 +64,19 @@ The first cut of the fast comparator had an input offset of about 10 mV one sigm
 
 ## Comparator delay read from a fast trip ramp
 The trip point was first taken from a ramp of 0.2 mV/ns, on which the comparator's own delay moved the trip point by about 0.2 mV. That read the 2 mV/ns delay up to 0.1 ns short. The bench now finds the trip point with a coarse ramp and then a ramp of 0.02 mV/ns across 4 mV about it.
+
+## Bias mirror units
+The 20 uA comparator tail line mirrored the 2/2 um IBIAS diode with one 4/2 um device, which carried 2.17 times the diode current through the narrow-width threshold shift, and its 1/0.13 um power-down switch dropped 0.18 V at ss_cold. The tails read 440 to 466 uA at tt against 400 (CI of the first fast comparator). The mirror is now two fingers of the diode's own unit, with a 4 um switch, and the tail line reads 20.5 uA at tt with IBIAS at 10 uA.
+
+## Comparator tail at ss_cold
+At ss_cold the 400 uA tail has only 0.17 V left between VDDA and the pair's source, and the tail read 361 to 372 uA on two samples (comparator bench) against a lower limit of 360. Widening the unit finger from 4/1 to 6/1 um (Vdsat 0.15 to 0.13 V) and the drain switch from 40 to 80 um gave 355 to 378 uA on five samples, two of them low. The rest of the loss is the channel-length error between the reference diode at 0.55 V and the tail at 0.19 V, and the 2.6 % mismatch of the 2/2 um IBIAS mirror.
+
+## Replica read early at the slowest code
+The arbiter's decision was captured three buffers (170 ps) after q1, inside the capture flip-flop's setup time, so at code 127 (1.7 Ts at tt) the replica still read early and the SAR ended at code 127 with T_p at 1.65 Ts (calibration bench, five samples at tt). The capture clock is now the falling clock edge while q1 is high, half a period after the decision.
+
+## Trim search operating point
+The trim search took its operating point with the loops active, and on one mismatch sample at tt the operating point did not converge (timestep too small at node ibias). The operating point is now taken in power-down. The first trial, started as power-down was released, then read late at tt on bias that had not settled, and the search ended at code 64 instead of about 100. The first trial now starts 32 ns after release, as the SAR starts after its reset release.
+
+## Power-down entry missed the edge in flight
+The powerdown bench raised PD at a fixed 46.7 ns, chosen when a P pulse was in flight there. The new comparator and calibration moved the pulses, and at ff_hot no pulse was in flight (CI of the first fast comparator). The bench now stops on the first P pulse after 40 ns and raises PD while that pulse is high.
+
