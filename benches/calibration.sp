@@ -12,6 +12,9 @@ Pulse width after the calibration
 
 .control
 set num_threads=1
+* With the logic's XSPICE devices ngspice lowers trtol from 7 to 1, which doubled the time
+* points; keep the time-step control of the analog-only benches.
+set xtrtol=7
 save v(vddd) v(pd) v(cal_en) v(pulsep) v(pulsen) v(linp) v(op15) v(linn) v(on15) v(rlin) v(ro15)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 tran 20p 172n 0 50p

@@ -15,6 +15,9 @@ Pulse width at the end of the calibration and 1 us later
 
 .control
 set num_threads=1
+* With the logic's XSPICE devices ngspice lowers trtol from 7 to 1, which doubled the time
+* points; keep the time-step control of the analog-only benches.
+set xtrtol=7
 save v(vddd) v(cal_en) v(pulsep) v(pulsen)
 tran 20p 1182n 0 100p
 let finished = 0

@@ -14,7 +14,7 @@ vrt rtin 0 dc 1
 vrx rtx 0 dc 0
 Xrt rtin rtx 0 frontend
 
-* comparator input stage at balance, X driven by the noise input
+* comparator at balance, X driven by the noise input
 vcx cmpx 0 dc 0.3 ac 1
 Xcmp cmpx vthr cmptrig bp pd vdda 0 comparator
 
@@ -43,7 +43,9 @@ wrdata noise_ac.txt v(fex)
 noise v(fex) vfe dec 20 100k 10meg
 setplot noise1
 wrdata noise_front.txt inoise_spectrum
-noise v(xcmp.o1p,xcmp.o1n) vcx dec 20 100k 10meg
+* Referred from the last linear stage, so the level shift and the current-mode stages count.
+* Read at the first stage's output it left out the level shift, which dominates.
+noise v(xcmp.odp,xcmp.odn) vcx dec 20 100k 10meg
 setplot noise3
 wrdata noise_comparator.txt inoise_spectrum
 noise v(skx) vsk dec 20 100k 10meg

@@ -68,8 +68,14 @@ The trip point was first taken from a ramp of 0.2 mV/ns, on which the comparator
 ## Bias mirror units
 The 20 uA comparator tail line mirrored the 2/2 um IBIAS diode with one 4/2 um device, which carried 2.17 times the diode current through the narrow-width threshold shift, and its 1/0.13 um power-down switch dropped 0.18 V at ss_cold. The tails read 440 to 466 uA at tt against 400 (CI of the first fast comparator). The mirror is now two fingers of the diode's own unit, with a 4 um switch, and the tail line reads 20.5 uA at tt with IBIAS at 10 uA.
 
-## Comparator tail at ss_cold
-At ss_cold the 400 uA tail has only 0.17 V left between VDDA and the pair's source, and the tail read 361 to 372 uA on two samples (comparator bench) against a lower limit of 360. Widening the unit finger from 4/1 to 6/1 um (Vdsat 0.15 to 0.13 V) and the drain switch from 40 to 80 um gave 355 to 378 uA on five samples, two of them low. The rest of the loss is the channel-length error between the reference diode at 0.55 V and the tail at 0.19 V, and the 2.6 % mismatch of the 2/2 um IBIAS mirror.
+## Comparator tail over the corners
+At ss_cold the tail has only 0.17 V left between VDDA and the pair's source. With the 400 uA tail of 4/1 um fingers it read 361 to 372 uA there on two samples (comparator bench), against a lower limit of 360. Widening the unit finger to 6/1 um (Vdsat 0.15 to 0.13 V) and the drain switch from 40 to 80 um gave 355 to 378 uA on five samples, two of them low. A 1.5 um long tail and diode, tried at the operating point, moved ss_cold by only 1.5 % and was not kept. What remains is the channel-length error between the reference diode at 0.55 V and the tail at 0.19 to 0.55 V, which spans -8 to +8 % from ss_cold to ff_hot, and the 2.6 % mismatch of the 2/2 um IBIAS mirror. Ten percent is not enough for both.
+
+## Comparator noise read at the first stage
+The noise bench referred the comparator's noise from the first stage's output, which left out the level shift. Referred from the last linear stage the comparator gives 34 nV/rtHz at tt with the level shift at a quarter of the load current, against 23 nV/rtHz at the first stage, so the noise row was missed by every comparator of this design (38 nV/rtHz in total at tt). The level shift mirrors a quarter (now an eighth) of the diode-load current, so its current noise and resistor noise reach the input with little gain ahead of them. The bench now reads the last linear stage. A fix needs a second stage that takes the first stage's output without a current-scaling level shift, for example a PMOS current-mode stage on the diode loads' level.
+
+## Active power over its row
+The fast comparator draws about 0.73 mA at tt, and the whole core took 3.43 mW against the 3.2 mW row (active bench, tt). The tail was cut from 400 to 360 uA (72 fingers), the level shift from a quarter to an eighth of the load current and the output stage from 40 to 30 uA, which saves about 0.2 mA. Scaling the current-mode stages by three quarters saved 0.3 mA more but put the delay at 2 mV/ns over 0.6 ns at every corner, and was not kept. The cut level shift raised the comparator's noise from 34 to 45 nV/rtHz at tt.
 
 ## Replica read early at the slowest code
 The arbiter's decision was captured three buffers (170 ps) after q1, inside the capture flip-flop's setup time, so at code 127 (1.7 Ts at tt) the replica still read early and the SAR ended at code 127 with T_p at 1.65 Ts (calibration bench, five samples at tt). The capture clock is now the falling clock edge while q1 is high, half a period after the decision.
