@@ -106,7 +106,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - The comparator tail had 10 um fingers and mirrored a single 8 um finger.
      - medium
      - The tail is 72 fingers of 6/1 um and its reference diode four of the same fingers. The 20 uA line is taken from the IBIAS diode by two fingers of the diode's own 2/2 um unit, because one 4 um finger gave 2.17 times the diode current.
-     - ``comparator`` at every corner with five samples: tail current within 10 % of 360 uA (row ``comparator_tail``). The planted fault ``tail_reference`` (a six-finger reference) must fail that row.
+     - ``comparator`` at every corner with five samples: tail current within 10 % of 360 uA (row ``comparator_tail``). The planted fault ``tail_reference`` (a five-finger reference, so four fifths of the tail current) must fail ``comparator_rise_2``.
    * - V6
      - The first comparator started the pulse about 2 ns after X crossed VTHR and released its output 1.1 to 2.1 ns after X fell back, so a third of the pulses fired again on a stale trigger and both loops converted a sine at 29 to 33 dB.
      - critical

@@ -8,6 +8,14 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REPORT = os.path.join(ROOT, "build", "signoff", "pembroke_pulse", "report.json")
 LIMITS = os.path.join(ROOT, "signoff", "pembroke_pulse.limits.toml")
+PENDING = os.path.join(ROOT, "signoff", "pending")
+
+
+def pending_rows():
+    """Rows of the open list, which a run made before the list was written still shows as failed."""
+    with open(PENDING, encoding="utf-8") as handle:
+        return {line.split()[0].rsplit(":", 1)[1] for line in handle
+                if line.startswith("pembroke_pulse:spec:")}
 
 
 def locked_rows():
@@ -30,16 +38,21 @@ def table(report, rows):
         if text.startswith("stretch row "):
             name, _, rest = text[len("stretch row "):].partition(", ")
             stretch[name] = rest
+    open_rows = pending_rows()
     lines = ["| Row | Result | Status |", "|---|---|---|"]
     for name in rows:
         item = items.get(name)
         if item is None:
             lines.append(f"| {name} | {stretch.get(name, 'not measured')} | stretch, gates nothing |")
             continue
+        result = item.get("text", "").split("; see ")[0] or "not measured"
         if item.get("pending"):
-            lines.append(f"| {name} | not measured | open: {item['pending']} |")
+            lines.append(f"| {name} | {result} | open, in signoff/pending |")
             continue
-        lines.append(f"| {name} | {item.get('text', '').split('; see ')[0]} | {item['status']} |")
+        status = item["status"]
+        if status == "fail" and name in open_rows:
+            status = "open, in signoff/pending"
+        lines.append(f"| {name} | {result} | {status} |")
     return "\n".join(lines)
 
 

@@ -75,7 +75,7 @@ At ss_cold the tail has only 0.17 V left between VDDA and the pair's source. Wit
 The noise bench referred the comparator's noise from the first stage's output, which left out the level shift. Referred from the last linear stage the comparator gives 34 nV/rtHz at tt with the level shift at a quarter of the load current, against 23 nV/rtHz at the first stage, so the noise row was missed by every comparator of this design (38 nV/rtHz in total at tt). The level shift mirrors a quarter (now an eighth) of the diode-load current, so its current noise and resistor noise reach the input with little gain ahead of them. The bench now reads the last linear stage. A fix needs a second stage that takes the first stage's output without a current-scaling level shift, for example a PMOS current-mode stage on the diode loads' level.
 
 ## Active power over its row
-The fast comparator draws about 0.73 mA at tt, and the whole core took 3.43 mW against the 3.2 mW row (active bench, tt). The tail was cut from 400 to 360 uA (72 fingers), the level shift from a quarter to an eighth of the load current and the output stage from 40 to 30 uA, which saves about 0.2 mA. Scaling the current-mode stages by three quarters saved 0.3 mA more but put the delay at 2 mV/ns over 0.6 ns at every corner, and was not kept. The cut level shift raised the comparator's noise from 34 to 45 nV/rtHz at tt.
+The fast comparator draws about 0.73 mA at tt, and the whole core took 3.43 mW against the 3.2 mW row (active bench, tt). The tail was cut from 400 to 360 uA (72 fingers), the level shift from a quarter to an eighth of the load current and the output stage from 40 to 30 uA, which saves about 0.2 mA. Scaling the current-mode stages by three quarters saved 0.3 mA more but put the delay at 2 mV/ns over 0.6 ns at every corner, and was not kept. The cut level shift raised the comparator's noise from 34 to 45 nV/rtHz at tt, and the slower comparator took the transistor SNDR at tt from 49.6 to 46.2 dB (sndr_tran, same trimmed code 98).
 
 ## Replica read early at the slowest code
 The arbiter's decision was captured three buffers (170 ps) after q1, inside the capture flip-flop's setup time, so at code 127 (1.7 Ts at tt) the replica still read early and the SAR ended at code 127 with T_p at 1.65 Ts (calibration bench, five samples at tt). The capture clock is now the falling clock edge while q1 is high, half a period after the decision.
@@ -85,4 +85,10 @@ The trim search took its operating point with the loops active, and on one misma
 
 ## Power-down entry missed the edge in flight
 The powerdown bench raised PD at a fixed 46.7 ns, chosen when a P pulse was in flight there. The new comparator and calibration moved the pulses, and at ff_hot no pulse was in flight (CI of the first fast comparator). The bench now stops on the first P pulse after 40 ns and raises PD while that pulse is high.
+
+## Planted tail fault that crashed the bench
+The first planted fault drew the tail reference with six fingers instead of four. At ff_hot sample 2 the comparator bench then found no trip point on its coarse ramp and stopped, and a stopped bench does not count as a catch. Its row, the tail current, also failed without the fault once it ran five samples at every corner. The fault now draws five fingers (four fifths of the current), which every run of the bench measures, and it is caught by the delay at 2 mV/ns (0.93 ns at ss_cold against 0.7).
+
+## SNDR bench at a 100 ps step
+With a 100 ps largest step the transistor SNDR bench read 44.3 dB at tt against 49.6 dB at 50 ps (same code, earlier comparator), for only 15 % less run time, because the taps are read from the written record between the solver's points. It keeps 50 ps.
 
