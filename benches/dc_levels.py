@@ -26,9 +26,6 @@ STOP = RELEASE + SETTLE + WINDOW + 2 * PERIOD
 # which the linearity rows' 1.5 % can carry.
 STEP = "50p"
 
-# The offset deck writes its record and settles for 56 cycles.
-OFFSET_SETTLE = 112e-9
-
 
 def level_name(percent):
     return f"m{-percent}" if percent < 0 else f"p{percent}"
@@ -91,21 +88,6 @@ def level_figures(log_text, name):
                                            benchkit.crossing_list(log_text, f"{name}_{side}_fall"),
                                            period, t0, t1))
     return sides
-
-
-def measure_level(folder, stem, window=WINDOW, settle=OFFSET_SETTLE):
-    """Mean duty of both sides and T_p / Ts of P from a written waveform (the offset deck's record)."""
-    waves = measure.read_waves(os.path.join(folder, stem + ".txt"))
-    t = waves["time"]
-    level = 0.5 * float(waves["v(vdda)"][-1])
-    t0 = RELEASE + settle
-    t1 = t0 + window
-    if t1 > t[-1]:
-        raise measure.MeasureError(f"{stem}: the measured window ends after the run")
-    duty_p = measure.mean_duty(t, waves["v(pulsep)"], t0, t1, level)
-    duty_n = measure.mean_duty(t, waves["v(pulsen)"], t0, t1, level)
-    ratio = measure.pulse_width_ratio(t, waves["v(pulsep)"], waves["v(clk)"], level, t0, t1)
-    return duty_p, duty_n, ratio
 
 
 def main(argv=None):
