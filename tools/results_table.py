@@ -46,11 +46,8 @@ def table(report, rows):
             lines.append(f"| {name} | {stretch.get(name, 'not measured')} | stretch, gates nothing |")
             continue
         result = item.get("text", "").split("; see ")[0] or "not measured"
-        if item.get("pending"):
-            lines.append(f"| {name} | {result} | open, in signoff/pending |")
-            continue
         status = item["status"]
-        if status == "fail" and name in open_rows:
+        if item.get("pending") or (status == "fail" and name in open_rows):
             status = "open, in signoff/pending"
         lines.append(f"| {name} | {result} | {status} |")
     return "\n".join(lines)
