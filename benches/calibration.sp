@@ -52,6 +52,7 @@ let delay_n = arrival_n - launch_n
 let delay_r = arrival_r - launch_r
 let replica_line_p_pct = (delay_p - delay_r)/ts*100
 let replica_line_n_pct = (delay_n - delay_r)/ts*100
+let replica_ts = delay_r/ts
 
 * read the frozen code
 let calibrated_code = 0
@@ -66,6 +67,7 @@ print tp_ratio_n
 print replica_line_p_pct
 print replica_line_n_pct
 print calibrated_code
+print replica_ts
 rusage time
 .endc
 .end

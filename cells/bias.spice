@@ -75,18 +75,21 @@ XMdx4 vss cb4 da4 vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 XMdx5 vss cb5 da5 vdda sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMdx6 vss cb6 da6 vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
-* bs diode, equal to each stage's starving NMOS, shared by the P, N and replica lines
+* bs diode, four of each stage's starving NMOS, shared by the P, N and replica lines
 * The diode is tied directly and switched at its source, because a pass gate between gate and
 * drain is nearly off at 0.4..0.6 V and left bs settling for tens of ns at ss_cold.
-XMbs bs bs nfoot vss sg13_lv_nmos w=11.2u l=0.35u ng=4 as=2.97p ad=2.13p ps=18.9u pd=12.7u
+XMbs bs bs nfoot vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XMf1 nfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMu4 bs pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* bsp diode fed by a copy of the DAC current; in power-down bsp goes to 0 so every tap is driven
-XMn5 n5 bs vss vss sg13_lv_nmos w=11.2u l=0.35u ng=4 as=2.97p ad=2.13p ps=18.9u pd=12.7u
-XMs5 bsp pdb n5 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMbsp bsp bsp phead vdda sg13_lv_pmos w=22.4u l=0.35u ng=4 as=5.94p ad=4.26p ps=35.7u pd=23.9u
-XMh1 phead pd vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+* bsp diode fed by twice the DAC current; in power-down bsp goes to 0 so every tap is driven
+* The doubled current keeps the settling time of the 45 PMOS gates on bsp within a SAR trial,
+* and the diode is eight stage devices, so each stage still takes 1/4 of the DAC current.
+* The wide switch and head leave bsp enough headroom for XMn5 at ss_cold and code 0.
+XMn5 n5 bs vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+XMs5 bsp pdb n5 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMbsp bsp bsp phead vdda sg13_lv_pmos w=64u l=0.8u ng=16 as=14.1p ad=12.9p ps=82.2u pd=73.6u
+XMh1 phead pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.7u pd=21.9u
 XMd5 bsp pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * bias lines across the core (leave when drawn)

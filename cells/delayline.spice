@@ -1,11 +1,13 @@
 * Starved 15-tap delay line
 .subckt delaystage in out bs bsp vdda vss
-* starving devices twice the bias diodes, wide for headroom at 1.08 V and -40 C; 0.35 um long
-* so that the 45 gates on bs and bsp let the DAC settle within one SAR step
-XMps sp bsp vdda vdda sg13_lv_pmos w=5.6u l=0.35u as=1.62p ad=1.62p ps=11.8u pd=11.8u
+* long starving devices, so that their threshold mismatch, which sets the line-to-line spread of
+* T_p, averages over 15 stages to under 1 % of Ts
+* The PMOS is kept at W/L 10, because a narrower one left bsp at 0.16 V at ss_cold and code 0,
+* too low for the NMOS mirror that feeds the bsp diode.
+XMps sp bsp vdda vdda sg13_lv_pmos w=8u l=0.8u as=2.32p ad=2.32p ps=16.6u pd=16.6u
 XMp out in sp vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMn out in sn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMns sn bs vss vss sg13_lv_nmos w=2.8u l=0.35u as=0.81p ad=0.81p ps=6.18u pd=6.18u
+XMns sn bs vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends delaystage
 
 .subckt isolation in out vdda vss

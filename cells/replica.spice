@@ -14,18 +14,26 @@ XGd2 nc2 vss o15 vdda vss sg13g2_xnor2_1
 
 * arbiter: whichever of o15 and q1 rises first holds its side low until both fall again
 * A flip-flop sampling o15 on q1 would add its setup time, 100 to 300 ps over the corners and
-* supply, to the threshold. The arbiter has no such offset, and its o15 input has the gate
-* width of a sampler's D pin, so o15 is loaded as in each loop. q1 reaches it one launch gate
-* earlier than o15 would for a delay of one period, which puts the pulse width, with the
-* loop's pulse gate, at about Ts.
-XMxp1 xs o15 vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+* supply, to the threshold. The arbiter has no such offset.
+XMxp1 xs o15b vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
 XMxp2 xs ys vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
-XMxn1 xs o15 xm vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMxn1 xs o15b xm vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
 XMxn2 xm ys vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
-XMyp1 ys q1 vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMyp1 ys q1d vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
 XMyp2 ys xs vdda vdda sg13_lv_pmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
-XMyn1 ys q1 ym vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+XMyn1 ys q1d ym vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
 XMyn2 ym xs vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.122p ad=0.122p ps=1.42u pd=1.42u
+
+* delay q1 through an rppd and cmim low-pass (9 kOhm, 10 fF) and o15 through two buffers
+* The loop's pulse gates add about twice as much to T_p at ss_cold as at tt, while the RC delay
+* barely moves with supply and temperature. The two gate delays on o15 take that difference back,
+* and the RC delay moves the decision point up to about Ts. The q1 buffer restores the slow ramp
+* before the arbiter. The first o15 buffer has about the input capacitance of a sampler's D pin.
+XGbo o15c o15 vdda vss sg13g2_buf_1
+XGbo2 o15b o15c vdda vss sg13g2_buf_1
+XRq q1 q1r vss rppd w=0.5u l=17.3u
+XCq q1r vss cap_cmim w=2.6u l=2.6u
+XGbq q1d q1r vdda vss sg13g2_buf_1
 
 * equal loads on both arbiter outputs; ys high means o15 came first
 XGxb xb xs vdda vss sg13g2_inv_1

@@ -85,7 +85,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - V1
      - The SAR trims the replica on its own DAC copy while the P and N lines run on another, 2.5..3 % of T_p apart (one sigma), and the replica's last tap lacks the sampler pin and tap wire of a loop's. Five mismatch samples at a fixed code gave 0.979..1.065 Ts on one line.
      - high
-     - One steered DAC and one pair of bias diodes drive the P, N and replica lines. The diodes carry four times a stage's starving current, so the shared lines settle within one replica decision although all three lines kick them. The replica's last tap carries a sampler flip-flop pin and a 4.5 fF wire, as each loop's does.
+     - One steered DAC and one pair of bias diodes drive the P, N and replica lines. The bs diode carries four times a stage's starving current and the bsp diode eight times, so the shared lines settle within one replica decision although all three lines kick them. The starving devices are 1 um (NMOS) and 0.8 um (PMOS) long, which puts the line-to-line spread near 0.6 % of Ts one sigma. The replica's last tap carries a sampler flip-flop pin and a 4.5 fF wire, as each loop's does, and the arbiter sees q1 through an RC low-pass and a buffer and o15 through two buffers, which puts its decision point near Ts at every corner.
      - ``calibration`` at every corner with five samples: T_p / Ts of P and N after the real calibration within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``).
    * - V2
      - The phase flip-flop reads a line delay below about 0.5 Ts plus its clock delay as late. The first SAR trial lies only 0.15..0.23 ns above that at ff_hot, so a faster corner, a clock duty under 50 % or mismatch ends the SAR at code 1.

@@ -61,3 +61,13 @@ The first cut of the fast comparator had an input offset of about 10 mV one sigm
 
 ## Comparator delay read from a fast trip ramp
 The trip point was first taken from a ramp of 0.2 mV/ns, on which the comparator's own delay moved the trip point by about 0.2 mV. That read the 2 mV/ns delay up to 0.1 ns short. The bench now finds the trip point with a coarse ramp and then a ramp of 0.02 mV/ns across 4 mV about it.
+
+## Calibrated pulse width below the row's floor
+With the starving devices at 2.8/0.35 um (NMOS) and 5.6/0.35 um (PMOS), the calibration bench read T_p / Ts of 0.984 at tt (code 99), 0.973 at ss_cold (code 44) and 0.989 at ff_hot (code 109) on the nominal devices, and 0.958 to 1.006 over two mismatch samples at each corner. Three causes added up. The replica decided about 2.5 % of Ts below Ts at every corner, because the loop's line and pulse gates add 50 to 65 ps less than the replica's launch gate and arbiter take off. A DAC step is 2.0 % of the current at tt and 2.5 % at ff_hot, and the SAR ends anywhere within one step above the boundary. The line-to-line spread was 2 to 3 % one sigma, set by the threshold mismatch of the short starving devices in weak and moderate inversion.
+
+The first fix made the starving devices 2/1 um (NMOS) and 4/1 um (PMOS) with the bias diodes scaled to match, and passed q1 to the arbiter through an 8 kOhm, 10 fF rppd and cmim low-pass. A scratch deck with two lines at code 98 and eight mismatch samples gave a line-to-line spread of 0.57 % one sigma at tt, and the rising replica delay against a line's mean 0.69 %. The calibration then read 1.040 at tt (code 105), since the slow q1 ramp moved the arbiter's decision by about 1.5 RC rather than 0.7 RC. At ss_cold the SAR ran to code 1 and T_p ended at 1.111, because the 4/1 um PMOS needed so much gate drive that bsp fell to 0.16 V at code 0, and the NMOS mirror (XMn5) that feeds the bsp diode went into triode. The PMOS starving device is now 8/0.8 um, the bsp diode eight stage devices on twice the DAC current, the bsp switch and head wider, and the low-pass 4.8 kOhm and 10 fF. bsp then sits at 0.24 V at ss_cold and code 0, where the line takes 0.88 Ts.
+
+## Replica decision moved with the corner through the arbiter's input threshold
+With the 4.8 kOhm, 10 fF low-pass feeding the arbiter directly, the calibration bench read T_p / Ts of 1.011 to 1.024 on P and N over five mismatch samples at tt (codes 108 and 109), but 1.038 to 1.061 over two samples at ss_cold (codes 49 and 53). The slow q1 ramp reaches the arbiter's stacked NMOS input late in its swing at 1.08 V and -40 C, so the low-pass moved the decision by about 150 ps there against about 60 ps at tt. Both arbiter inputs now come through a kit buffer, and the low-pass (8 kOhm, 10 fF) sits before the q1 buffer, so the arbiter sees two sharp edges and only the RC delay to the buffer's threshold differs between them. The replica-to-line difference stayed within -1.2 to +1.7 % of Ts in those runs.
+
+The buffered arbiter with the 8 kOhm low-pass read 1.044 at tt (code 110) and 1.075 at ss_cold (code 61) on the nominal devices, so ss_cold still lay about 3 % of Ts above tt, as with the unbuffered arbiter. The threshold was therefore not the cause. The pulse stands 2.3 % of Ts above the replica's own delay at tt and 7.5 % at ss_cold, which is the delay of the loop's launch and pulse gates, and it scales with gate delay while the RC delay does not. A second buffer on the o15 path now takes about that difference back, and the low-pass is 7 kOhm.
