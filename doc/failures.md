@@ -73,4 +73,4 @@ With the 4.8 kOhm, 10 fF low-pass feeding the arbiter directly, the calibration 
 The buffered arbiter with the 8 kOhm low-pass read 1.044 at tt (code 110) and 1.075 at ss_cold (code 61) on the nominal devices, so ss_cold still lay about 3 % of Ts above tt, as with the unbuffered arbiter. The threshold was therefore not the cause. The pulse stands 2.3 % of Ts above the replica's own delay at tt and 7.5 % at ss_cold, which is the delay of the loop's launch and pulse gates, and it scales with gate delay while the RC delay does not. A second buffer on the o15 path now takes about that difference back, and the low-pass is 7 kOhm.
 
 ## Calibrated width above the ceiling at ss_cold
-With two buffers on o15 and a 7 kOhm low-pass, the calibration bench read 0.997 at tt (code 107), 1.014 at ss_cold (code 33) and 1.006 at ff_hot (code 115) on the nominal devices, and with 9 kOhm the five mismatch samples at tt read 1.013 to 1.034 on P and N (codes 108 and 109). At ss_cold the same run read 1.019 to 1.056 on P and 1.027 to 1.065 on N (codes 41 to 55), so three of the five samples miss the 1.05 ceiling. The replica's own delay at the final code was 0.960 to 0.971 Ts in every ss_cold sample, and the pulse stood about 8.5 % of Ts above a line's delay, against about 2.5 % at tt. What moved T_p from sample to sample was the replica-to-line difference, -4.1 to +1.8 % of Ts at ss_cold and -3.1 to +1.1 % at tt, with P and N moving together. That is several times the 0.57 % one sigma that two lines at a fixed code gave in a scratch deck, so the replica's launch or load still differs from a loop's by more than its line's mismatch. A step of the code from 98 to 66 at ss_cold settles to within 0.05 % of the line delay 14 ns later, so the SAR does not judge stale codes. Centring alone cannot hold that spread at both tt and ss_cold, and the row stays open until the cause is found.
+With two buffers on o15 and a 7 kOhm low-pass, the calibration bench read 0.997 at tt (code 107), 1.014 at ss_cold (code 33) and 1.006 at ff_hot (code 115) on the nominal devices, and with 9 kOhm the five mismatch samples at tt read 1.013 to 1.034 on P and N (codes 108 and 109). At ss_cold the same run read 1.019 to 1.056 on P and 1.027 to 1.065 on N (codes 41 to 55), so three of the five samples miss the 1.05 ceiling. The first two samples at ff_hot read 1.008 to 1.035 (code 116). The replica's own delay at the final code was 0.960 to 0.971 Ts in every ss_cold sample, and the pulse stood about 8.5 % of Ts above a line's delay, against about 2.5 % at tt. What moved T_p from sample to sample was the replica-to-line difference, -4.1 to +1.8 % of Ts at ss_cold and -3.1 to +1.1 % at tt, with P and N moving together. That is several times the 0.57 % one sigma that two lines at a fixed code gave in a scratch deck, so the replica's launch or load still differs from a loop's by more than its line's mismatch. A step of the code from 98 to 66 at ss_cold settles to within 0.05 % of the line delay 14 ns later, so the SAR does not judge stale codes. Centring alone cannot hold that spread at both tt and ss_cold, and the row stays open until the cause is found.
