@@ -92,3 +92,15 @@ The first planted fault drew the tail reference with six fingers instead of four
 ## SNDR bench at a 100 ps step
 With a 100 ps largest step the transistor SNDR bench read 44.3 dB at tt against 49.6 dB at 50 ps (same code, earlier comparator), for only 15 % less run time, because the taps are read from the written record between the solver's points. It keeps 50 ps.
 
+## Calibrated pulse width below the row's floor
+With the starving devices at 2.8/0.35 um (NMOS) and 5.6/0.35 um (PMOS), the calibration bench read T_p / Ts of 0.984 at tt (code 99), 0.973 at ss_cold (code 44) and 0.989 at ff_hot (code 109) on the nominal devices, and 0.958 to 1.006 over two mismatch samples at each corner. Three causes added up. The replica decided about 2.5 % of Ts below Ts at every corner, because the loop's line and pulse gates add 50 to 65 ps less than the replica's launch gate and arbiter take off. A DAC step is 2.0 % of the current at tt and 2.5 % at ff_hot, and the SAR ends anywhere within one step above the boundary. The line-to-line spread was 2 to 3 % one sigma, set by the threshold mismatch of the short starving devices in weak and moderate inversion.
+
+The first fix made the starving devices 2/1 um (NMOS) and 4/1 um (PMOS) with the bias diodes scaled to match, and passed q1 to the arbiter through an 8 kOhm, 10 fF rppd and cmim low-pass. A scratch deck with two lines at code 98 and eight mismatch samples gave a line-to-line spread of 0.57 % one sigma at tt, and the rising replica delay against a line's mean 0.69 %. The calibration then read 1.040 at tt (code 105), since the slow q1 ramp moved the arbiter's decision by about 1.5 RC rather than 0.7 RC. At ss_cold the SAR ran to code 1 and T_p ended at 1.111, because the 4/1 um PMOS needed so much gate drive that bsp fell to 0.16 V at code 0, and the NMOS mirror (XMn5) that feeds the bsp diode went into triode. The PMOS starving device is now 8/0.8 um, the bsp diode eight stage devices on twice the DAC current, the bsp switch and head wider, and the low-pass 4.8 kOhm and 10 fF. bsp then sits at 0.24 V at ss_cold and code 0, where the line takes 0.88 Ts.
+
+## Replica decision moved with the corner through the arbiter's input threshold
+With the 4.8 kOhm, 10 fF low-pass feeding the arbiter directly, the calibration bench read T_p / Ts of 1.011 to 1.024 on P and N over five mismatch samples at tt (codes 108 and 109), but 1.038 to 1.061 over two samples at ss_cold (codes 49 and 53). The slow q1 ramp reaches the arbiter's stacked NMOS input late in its swing at 1.08 V and -40 C, so the low-pass moved the decision by about 150 ps there against about 60 ps at tt. Both arbiter inputs now come through a kit buffer, and the low-pass (8 kOhm, 10 fF) sits before the q1 buffer, so the arbiter sees two sharp edges and only the RC delay to the buffer's threshold differs between them. The replica-to-line difference stayed within -1.2 to +1.7 % of Ts in those runs.
+
+The buffered arbiter with the 8 kOhm low-pass read 1.044 at tt (code 110) and 1.075 at ss_cold (code 61) on the nominal devices, so ss_cold still lay about 3 % of Ts above tt, as with the unbuffered arbiter. The threshold was therefore not the cause. The pulse stands 2.3 % of Ts above the replica's own delay at tt and 7.5 % at ss_cold, which is the delay of the loop's launch and pulse gates, and it scales with gate delay while the RC delay does not. A second buffer on the o15 path now takes about that difference back, and the low-pass is 7 kOhm.
+
+## Calibrated width above the ceiling at ss_cold
+With two buffers on o15 and a 7 kOhm low-pass, the calibration bench read 0.997 at tt (code 107), 1.014 at ss_cold (code 33) and 1.006 at ff_hot (code 115) on the nominal devices, and with 9 kOhm the five mismatch samples at tt read 1.013 to 1.034 on P and N (codes 108 and 109). At ss_cold the same run read 1.019 to 1.056 on P and 1.027 to 1.065 on N (codes 41 to 55), so three of the five samples miss the 1.05 ceiling. The first two samples at ff_hot read 1.008 to 1.035 (code 116). The replica's own delay at the final code was 0.960 to 0.971 Ts in every ss_cold sample, and the pulse stood about 8.5 % of Ts above a line's delay, against about 2.5 % at tt. What moved T_p from sample to sample was the replica-to-line difference, -4.1 to +1.8 % of Ts at ss_cold and -3.1 to +1.1 % at tt, with P and N moving together. That is several times the 0.57 % one sigma that two lines at a fixed code gave in a scratch deck, so the replica's launch or load still differs from a loop's by more than its line's mismatch. A step of the code from 98 to 66 at ss_cold settles to within 0.05 % of the line delay 14 ns later, so the SAR does not judge stale codes. Centring alone cannot hold that spread at both tt and ss_cold, and the row stays open until the cause is found.
