@@ -19,6 +19,7 @@ set num_threads=1
 * points; keep the time-step control of the analog-only benches.
 set xtrtol=7
 save v(vddd) v(cal_en) v(pulsep) v(pulsen)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 tran 20p 1182n 0 100p
 let finished = 0
 let finished = time[length(time)-1] ge 1181.9n
@@ -55,6 +56,15 @@ let tp_drift_p_pct = (late_p/early_p - 1)*100
 let tp_drift_n_pct = (late_n/early_n - 1)*100
 let tp_drift_pct = (abs(tp_drift_p_pct) + abs(tp_drift_n_pct) + abs(abs(tp_drift_p_pct) - abs(tp_drift_n_pct)))/2
 
+* read the frozen code
+let calibrated_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  let calibrated_code = calibrated_code + weight*(v(code$bit)[length(time)-1] gt half)
+  let weight = 2*weight
+end
+
+print calibrated_code
 print tp_ratio_p_end
 print tp_ratio_n_end
 print tp_ratio_p_late

@@ -15,28 +15,30 @@ COMMON_MODE = 0.45
 LOCKOUT_PERCENT = 90
 RELEASE = 2e-9
 
-# X starts at the input and needs up to 85 ns of back-to-back pulses to come down at +90 %.
-LOCKOUT_SETTLE = 100e-9
-LOCKOUT_WINDOW = 80e-9
-STEP_TIME = RELEASE + LOCKOUT_SETTLE + LOCKOUT_WINDOW
-OFFSET_SETTLE = 40e-9
+# X starts at the input, 0.15 V above VTHR, and comes down within the zero-input settling time.
+# The step to +90 % then starts from the settled loop, which needs far less time than a release
+# at +90 % (85 ns of back-to-back pulses).
+OFFSET_SETTLE = 60e-9
 OFFSET_WINDOW = 80e-9
-STOP = STEP_TIME + OFFSET_SETTLE + OFFSET_WINDOW + 2e-9
+STEP_TIME = RELEASE + OFFSET_SETTLE + OFFSET_WINDOW
+LOCKOUT_SETTLE = 24e-9
+LOCKOUT_WINDOW = 80e-9
+STOP = STEP_TIME + 1e-9 + LOCKOUT_SETTLE + LOCKOUT_WINDOW + 1e-9
 STEP = "50p"
 
 SIGNALS = "v(xp) v(vthr) v(xloops.xp.trig) v(xloops.xp.xmono.idle) v(pulsep) v(pulsen) v(vdda)"
 
 
 def inputs():
-    """Loop inputs at +90 % of full scale, stepping to zero input after the lockout window."""
+    """Loop inputs at zero, stepping to +90 % of full scale after the offset window."""
     swing = FULL_SCALE * LOCKOUT_PERCENT / 100.0
     lines = [
         trim.input_param("plus_p", f"{COMMON_MODE + swing:.6f}"),
         trim.input_param("plus_n", f"{COMMON_MODE - swing:.6f}"),
         trim.input_param("zero", f"{COMMON_MODE:.6f}"),
-        f"vstepp inp0 0 pwl(0 {{plus_p}} {STEP_TIME:.4g} {{plus_p}} {STEP_TIME + 1e-9:.4g} {{zero}})",
+        f"vstepp inp0 0 pwl(0 {{zero}} {STEP_TIME:.4g} {{zero}} {STEP_TIME + 1e-9:.4g} {{plus_p}})",
         "rstepp inp0 inp 50",
-        f"vstepn inn0 0 pwl(0 {{plus_n}} {STEP_TIME:.4g} {{plus_n}} {STEP_TIME + 1e-9:.4g} {{zero}})",
+        f"vstepn inn0 0 pwl(0 {{zero}} {STEP_TIME:.4g} {{zero}} {STEP_TIME + 1e-9:.4g} {{plus_n}})",
         "rstepn inn0 inn 50",
     ]
     return "\n".join(lines)
@@ -89,15 +91,15 @@ def main():
         t = waves["time"]
         level = 0.5 * float(waves["v(vdda)"][-1])
 
-        # lockout slack at +90 % of full scale
-        t0 = RELEASE + LOCKOUT_SETTLE
-        slacks = loop_measure.lockout_slack(t, waves["v(xloops.xp.trig)"], waves["v(xloops.xp.xmono.idle)"],
-                                            level, t0=t0, t1=t0 + LOCKOUT_WINDOW)
-
         # duty of both sides at zero input
-        t0 = STEP_TIME + OFFSET_SETTLE
+        t0 = RELEASE + OFFSET_SETTLE
         duty_p = measure.mean_duty(t, waves["v(pulsep)"], t0, t0 + OFFSET_WINDOW, level)
         duty_n = measure.mean_duty(t, waves["v(pulsen)"], t0, t0 + OFFSET_WINDOW, level)
+
+        # lockout slack at +90 % of full scale
+        t0 = STEP_TIME + 1e-9 + LOCKOUT_SETTLE
+        slacks = loop_measure.lockout_slack(t, waves["v(xloops.xp.trig)"], waves["v(xloops.xp.xmono.idle)"],
+                                            level, t0=t0, t1=t0 + LOCKOUT_WINDOW)
     except measure.MeasureError as error:
         raise SystemExit(f"offset: {error}")
 

@@ -1,9 +1,15 @@
 * Replica launch and phase detector
 .subckt replica clk en lin o15 early vddd_sw vdda vss
+* gate the clock after calibration
+* The counter and capture flip-flops sit in reset once en falls, but their clock pins and the
+* capture gates still took about 20 uW of the active power. The latch opens while the clock is low,
+* so the first gated edge is the one the flip-flops would have taken out of reset.
+XGck gclk clk en vddd_sw vss sg13g2_lgcp_1
+
 * launch counter: q0 is high for one cycle in three, q1 follows it by one cycle
 XGnext d0 q0 q1 vddd_sw vss sg13g2_nor2_1
-XF0 q0 clk d0 en vddd_sw vss sg13g2_dfrbpq_1
-XF1 q1 clk q0 en vddd_sw vss sg13g2_dfrbpq_1
+XF0 q0 gclk d0 en vddd_sw vss sg13g2_dfrbpq_1
+XF1 q1 gclk q0 en vddd_sw vss sg13g2_dfrbpq_1
 
 * line driver, the same gate that drives each loop's line
 XGen lin q0 en vdda vss sg13g2_and2_1
@@ -42,7 +48,7 @@ XGyb yb ys vdda vss sg13g2_inv_1
 * capture at the falling clock edge while q1 is high, half a period after the arbiter has decided
 * Three buffers after q1 (170 ps) left the flip-flop inside its setup time at tt, so a late line
 * still read early. clkb falls before q1 rises at the same edge, so the AND does not glitch.
-XGcb clkb clk vddd_sw vss sg13g2_inv_1
+XGcb clkb gclk vddd_sw vss sg13g2_inv_1
 XGc3 c3 q1 clkb vddd_sw vss sg13g2_and2_1
 XFph earlyb c3 yb vddd_sw vddd_sw vss sg13g2_dfrbpq_1
 XGout early earlyb vddd_sw vss sg13g2_inv_1

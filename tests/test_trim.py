@@ -101,7 +101,7 @@ def test_search_reads_between_clock_edges():
         read = trim.SETTLE + step * trim.TRIAL
         phase = ((read - trim.FIRST_EDGE) / trim.PERIOD) % 1.0
         assert phase == pytest.approx(0.5)
-    assert "pulse(0 {vddd*cal} 1e-09 50p 50p 9.5e-10 2e-09)" in trim.circuit()
+    assert "XGclkr clkr clk cal_en vddd 0 sg13g2_and2_1" in trim.circuit()
 
 
 # reading the result

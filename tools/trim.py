@@ -12,6 +12,7 @@ TOP = (1 << BITS) - 1
 # last rising edge of its hold.
 HOLD_CYCLES = 8
 PERIOD = 2e-9
+# first rising edge of the stimulus clock
 FIRST_EDGE = 1e-9
 TRIAL = HOLD_CYCLES * PERIOD
 
@@ -76,9 +77,8 @@ vcal cal0 0 {{vddd*cal}}
 rcal cal0 cal_en 1k
 {bits}
 
-* replica clock, stopped with cal so that the measurement does not pay for its edges
-vclkr clkr0 0 pulse(0 {{vddd*cal}} {FIRST_EDGE:.4g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})
-rclkr clkr0 clkr 50
+* replica clock, gated with cal so that the measurement does not pay for its edges
+XGclkr clkr clk cal_en vddd 0 sg13g2_and2_1
 
 * both loops, bias and replica; the replica runs from VDDD
 Xloops {inp} {inn} vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4 code5 code6

@@ -13,9 +13,16 @@ vddd vddd 0 {vddd}
 vbiassup biassup 0 {vdd}
 ibias biassup ibias 10u
 ribias biassup ibias 1meg
-vclk clk1 0 pulse(0 {vddd} 1n 50p 50p 950p 2n {cycles})
-vclk2 clk0 clk1 pulse(0 {vddd} {restart} 50p 50p 950p 2n {recycles})
-rclk clk0 clk 50
+* The clock is a sine into a receiver, as in the other benches, gated in its low phase by a bench
+* enable for the two bursts.
+vclksup clksup 0 {vddd}
+vclk clk0 0 sin({vddd/2} {vddd/2} 500meg 0.38n 0 -90)
+rclk clk0 clkin 50
+XGclk1 clkb1 clkin clksup 0 sg13g2_inv_2
+XGclk2 clkr1 clkb1 clksup 0 sg13g2_inv_2
+vclken clken 0 pwl(0 {vddd} {2n*cycles+0.5n} {vddd} {2n*cycles+0.55n} 0
++ {restart+0.5n} 0 {restart+0.55n} {vddd} {restart+2n*recycles+0.5n} {vddd} {restart+2n*recycles+0.55n} 0)
+XGclk3 clk clkr1 clken clksup 0 sg13g2_and2_2
 vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)
 rpd pd0 pd 50
 
