@@ -40,7 +40,9 @@ XMu3 bpd pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2
 * gate-line charge of the two mirrors above
 * XMn1 and XMn3 sit in triode in power-down and hand their excess channel charge to ng when they
 * saturate at release. This MOS capacitor at the same length takes it back as pdh falls.
-XMc0 pdh ng pdh vss sg13_lv_nmos w=3.2u l=2u as=0.928p ad=0.928p ps=6.98u pd=6.98u
+* At 3.2 um it took back too much at ss_cold (1.6 mV below the final ng); 2 um leaves 0.3 to
+* 0.8 mV over the corners.
+XMc0 pdh ng pdh vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * starving DAC: 12 uA floor plus (127 - code) x 0.56 uA into the bs diode, so a higher code
 * gives a slower line. Each bit is steered to bs or to ground and never switched off, because a
