@@ -18,7 +18,7 @@ vthr vthr0 0 0.3
 rthr vthr0 vthr 1k
 cthr vthr 0 40f
 
-* drive modes: 0 coarse ramp, 1 fine ramp about the coarse trip, 2 loop shapes
+* drive modes: 0 coarse ramp, 1 fine ramp about the coarse trip, 2 loop shapes, 3 held at centre
 .param mode=0 centre=0.3 trip_up=0.3 trip_down=0.3 tau=40n
 .param coarse_lo=0.27 coarse_hi=0.33 coarse_slope=0.5e6
 .param fine_span=0.002 fine_slope=0.02e6
@@ -47,11 +47,13 @@ vshape vshape 0 pwl(0 {start_up} {ta1} {start_up} {ta1+1p} {start_up+tau*ra} {ta
 + {tb3+1p} {start_down} 100n {start_down})
 
 * select the drive through 50 ohm, as the bench sources of the macro
-bdrive vdrive 0 v = {mode} < 0.5 ? v(vcoarse) : ({mode} < 1.5 ? v(vfine) : v(vshape))
+bdrive vdrive 0 v = {mode} < 0.5 ? v(vcoarse) : ({mode} < 1.5 ? v(vfine) : ({mode} < 2.5 ? v(vshape) : {centre}))
 rdrive vdrive vin 50
 
 Xfe vin x 0 frontend
-Xcmp x vthr trig bp pd vdda 0 comparator
+* own supply, for the comparator's current at balance
+vcmp cmpsup 0 {vdd}
+Xcmp x vthr trig bp pd cmpsup 0 comparator
 * the monostable's fire gate as the load
 Xload fire trig idle vdda 0 sg13g2_and2_1
 vidle idle 0 {vdd}
@@ -107,6 +109,8 @@ let hysteresis_mv = (trip_up - trip_down)*1e3
 let offset_mv = (trip_up + trip_down)/2*1e3 - 300
 set hysteresis_v = "$&hysteresis_mv"
 set offset_v = "$&offset_mv"
+let balance_x = (trip_up + trip_down)/2
+set balance_v = "$&balance_x"
 alterparam trip_up=$trip_up_v
 alterparam trip_down=$trip_down_v
 alterparam mode=2
@@ -154,6 +158,14 @@ print slope_rise_2_mv_ns
 print slope_fall_7p5_mv_ns
 print slope_rise_7p5_mv_ns
 print slope_fall_15_mv_ns
+
+* hold X between the two trip points and read the supply current there
+alterparam centre=$balance_v
+alterparam mode=3
+reset
+op
+let supply_balance_ua = -i(vcmp)*1e6
+print supply_balance_ua
 rusage totaltime
 .endc
 .end

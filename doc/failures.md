@@ -92,3 +92,17 @@ The first planted fault drew the tail reference with six fingers instead of four
 ## SNDR bench at a 100 ps step
 With a 100 ps largest step the transistor SNDR bench read 44.3 dB at tt against 49.6 dB at 50 ps (same code, earlier comparator), for only 15 % less run time, because the taps are read from the written record between the solver's points. It keeps 50 ps.
 
+## Comparator noise from the level shift
+Referred from its last linear stage, the comparator gave 45.4 nV/rtHz of differential input noise at tt (43.2 at ss_cold, 46.3 at ff_hot), which put the noise row at 46.5 to 49.4 nV/rtHz against 30 (noise bench). A per-device `.noise` breakdown at tt, weighted by |1 + jwRC| as the bench does, gave 53 % of the noise power to the level-shift mirrors (0.7/0.25 um at an eighth of the load current), most of it flicker, and about 8 % each to the first-stage loads, the level-shift resistors and the pair of stage a. The first stage had a gain of only 2 ahead of them. The bench's 1 kOhm VTHR source adds 10 nV/rtHz on its own, which no change to the comparator removes.
+
+The mirrors and their resistors were removed. Stage a is now an NMOS pair of 14/0.25 um on o1 itself, with the mirrors' current added to its tail (76 uA into 7.8 kOhm, gain 4.4). The input pair went from 80/0.3 to 160/0.2 um, and the diode loads from 5.3/0.25 to 6/0.5 um with a 1.7/0.5 um cross pair, which raised the first-stage gain from 2 to 3.3 and cut the loads' flicker noise. The larger first stage slowed the slow ramps to 0.63 ns at 2 mV/ns (ff_hot, no mismatch), so the lead capacitors of stages c and d went from 63 to 84 fF. More lead only trades the falling edge for the slow ramps: at 108 fF the delay at 2 mV/ns fell to 0.15 ns at ss_cold, while the delay at 15 mV/ns rose from 0.52 to 0.55 ns there.
+
+| Figure | Before | After |
+|---|---|---|
+| comparator noise (noise bench, tt / ss_cold / ff_hot) | 45.4 / 43.2 / 46.3 nV/rtHz | 19.2 / 18.3 / 20.3 nV/rtHz |
+| input-referred noise (same runs) | 48.7 / 46.5 / 49.4 nV/rtHz | 26.0 / 25.1 / 26.7 nV/rtHz |
+| slowest delay (comparator bench, five samples a corner) | 0.681 ns, ss_cold | 0.556 ns, ss_cold |
+| offset, one sigma of five samples (tt / ss_cold / ff_hot) | 9.7 / 9.3 / 10.3 mV | 2.7 / 2.3 / 3.2 mV |
+| supply at balance (supply_balance_ua, tt, no mismatch) | 648.6 uA | 641.5 uA |
+
+The whole macro then drew 3.169 mW at tt (active bench, against 3.2) and 1.81 uA in power-down at ff_hot (powerdown bench). The tail current rose by 1 to 3 uA, because the wider pair leaves the tail more drain voltage. The ss_cold sample that was low now reads 322.8 uA and the highest ff_hot sample 395.8 uA, against 324 to 396. With the planted tail fault (four fifths of the tail current) the delay at 2 mV/ns now stays at or below 0.64 ns at every corner, so that fault no longer fails the delay rows, while it fails the tail row at every corner and sample.
