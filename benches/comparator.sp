@@ -166,6 +166,8 @@ reset
 op
 let supply_balance_ua = -i(vcmp)*1e6
 print supply_balance_ua
-rusage totaltime
+
+* Read the run time from everything, because totaltime prints nothing after a reset.
+rusage everything
 .endc
 .end
