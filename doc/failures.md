@@ -104,3 +104,17 @@ The buffered arbiter with the 8 kOhm low-pass read 1.044 at tt (code 110) and 1.
 
 ## Calibrated width above the ceiling at ss_cold
 With two buffers on o15 and a 7 kOhm low-pass, the calibration bench read 0.997 at tt (code 107), 1.014 at ss_cold (code 33) and 1.006 at ff_hot (code 115) on the nominal devices, and with 9 kOhm the five mismatch samples at tt read 1.013 to 1.034 on P and N (codes 108 and 109). At ss_cold the same run read 1.019 to 1.056 on P and 1.027 to 1.065 on N (codes 41 to 55), so three of the five samples miss the 1.05 ceiling. The first two samples at ff_hot read 1.008 to 1.035 (code 116). The replica's own delay at the final code was 0.960 to 0.971 Ts in every ss_cold sample, and the pulse stood about 8.5 % of Ts above a line's delay, against about 2.5 % at tt. What moved T_p from sample to sample was the replica-to-line difference, -4.1 to +1.8 % of Ts at ss_cold and -3.1 to +1.1 % at tt, with P and N moving together. That is several times the 0.57 % one sigma that two lines at a fixed code gave in a scratch deck, so the replica's launch or load still differs from a loop's by more than its line's mismatch. A step of the code from 98 to 66 at ss_cold settles to within 0.05 % of the line delay 14 ns later, so the SAR does not judge stale codes. Centring alone cannot hold that spread at both tt and ss_cold, and the row stays open until the cause is found.
+## Comparator noise from the level shift
+Referred from its last linear stage, the comparator gave 45.4 nV/rtHz of differential input noise at tt (43.2 at ss_cold, 46.3 at ff_hot), which put the noise row at 46.5 to 49.4 nV/rtHz against 30 (noise bench). A per-device `.noise` breakdown at tt, weighted by |1 + jwRC| as the bench does, gave 53 % of the noise power to the level-shift mirrors (0.7/0.25 um at an eighth of the load current), most of it flicker, and about 8 % each to the first-stage loads, the level-shift resistors and the pair of stage a. The first stage had a gain of only 2 ahead of them. The bench's 1 kOhm VTHR source adds 10 nV/rtHz on its own, which no change to the comparator removes.
+
+The mirrors and their resistors were removed. Stage a is now an NMOS pair of 14/0.25 um on o1 itself, with the mirrors' current added to its tail (76 uA into 7.8 kOhm, gain 4.4). The input pair went from 80/0.3 to 160/0.2 um, and the diode loads from 5.3/0.25 to 6/0.5 um with a 1.7/0.5 um cross pair, which raised the first-stage gain from 2 to 3.3 and cut the loads' flicker noise. The larger first stage slowed the slow ramps to 0.63 ns at 2 mV/ns (ff_hot, no mismatch), so the lead capacitors of stages c and d went from 63 to 84 fF. More lead only trades the falling edge for the slow ramps: at 108 fF the delay at 2 mV/ns fell to 0.15 ns at ss_cold, while the delay at 15 mV/ns rose from 0.52 to 0.55 ns there.
+
+| Figure | Before | After |
+|---|---|---|
+| comparator noise (noise bench, tt / ss_cold / ff_hot) | 45.4 / 43.2 / 46.3 nV/rtHz | 19.2 / 18.3 / 20.3 nV/rtHz |
+| input-referred noise (same runs) | 48.7 / 46.5 / 49.4 nV/rtHz | 26.0 / 25.1 / 26.7 nV/rtHz |
+| slowest delay (comparator bench, five samples a corner) | 0.681 ns, ss_cold | 0.556 ns, ss_cold |
+| offset, one sigma of five samples (tt / ss_cold / ff_hot) | 9.7 / 9.3 / 10.3 mV | 2.7 / 2.3 / 3.2 mV |
+| supply at balance (supply_balance_ua, tt, no mismatch) | 648.6 uA | 641.5 uA |
+
+The whole macro then drew 3.169 mW at tt (active bench, against 3.2) and 1.81 uA in power-down at ff_hot (powerdown bench). The tail current rose by 1 to 3 uA, because the wider pair leaves the tail more drain voltage. The ss_cold sample that was low now reads 322.8 uA and the highest ff_hot sample 395.8 uA, against 324 to 396. With the planted tail fault (four fifths of the tail current) the delay at 2 mV/ns now stays at or below 0.64 ns at every corner, so that fault no longer fails the delay rows, while it fails the tail row at every corner and sample.
