@@ -87,13 +87,14 @@ XMbs bs bs nfoot vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8
 XMf1 nfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMu4 bs pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* bsp diode fed by twice the DAC current; in power-down bsp goes to 0 so every tap is driven
-* The doubled current keeps the settling time of the 45 PMOS gates on bsp within a SAR trial,
-* and the diode is eight stage devices, so each stage still takes 1/4 of the DAC current.
+* bsp diode fed by a copy of the DAC current; in power-down bsp goes to 0 so every tap is driven
+* The diode is four stage devices, so each stage takes 1/4 of the DAC current, as on bs. Twice the
+* current, tried for the settling of the 45 PMOS gates on bsp, gave the same codes and widths
+* after calibration and cost 28 uW of the active power.
 * The wide switch and head leave bsp enough headroom for XMn5 at ss_cold and code 0.
-XMn5 n5 bs vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+XMn5 n5 bs vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XMs5 bsp pdb n5 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMbsp bsp bsp phead vdda sg13_lv_pmos w=64u l=0.8u ng=16 as=14.1p ad=12.9p ps=82.2u pd=73.6u
+XMbsp bsp bsp phead vdda sg13_lv_pmos w=32u l=0.8u ng=8 as=7.1p ad=6.5p ps=41.2u pd=36.8u
 XMh1 phead pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.7u pd=21.9u
 XMd5 bsp pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
