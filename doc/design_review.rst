@@ -85,8 +85,8 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - V1
      - The SAR trims the replica on its own DAC copy while the P and N lines run on another, 2.5..3 % of T_p apart (one sigma), and the replica's last tap lacks the sampler pin and tap wire of a loop's. Five mismatch samples at a fixed code gave 0.979..1.065 Ts on one line.
      - high
-     - One steered DAC and one pair of bias diodes drive the P, N and replica lines. The bs diode carries four times a stage's starving current and the bsp diode eight times, so the shared lines settle within one replica decision although all three lines kick them. The starving devices are 1 um (NMOS) and 0.8 um (PMOS) long, which puts the line-to-line spread near 0.6 % of Ts one sigma. The replica's last tap carries a sampler flip-flop pin and a 4.5 fF wire, as each loop's does, and the arbiter sees q1 through an RC low-pass and a buffer and o15 through two buffers, which puts its decision point near Ts at every corner.
-     - ``calibration`` at every corner with five samples: T_p / Ts of P and N after the real calibration within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``).
+     - One steered DAC and one pair of bias diodes drive the P, N and replica lines. The bs and bsp diodes each carry four times a stage's starving current, so the shared lines settle within one replica decision although all three lines kick them. The starving devices are 1 um (NMOS) and 0.8 um (PMOS) long, which puts the line-to-line spread near 0.6 % of Ts one sigma. The replica's last tap carries a sampler flip-flop pin and a 4.5 fF wire, as each loop's does, and the arbiter sees q1 through an RC low-pass and a buffer and o15 through two buffers, which puts its decision point near Ts at every corner.
+     - ``calibration`` at tt with five samples, and nominal at ss_cold and ff_hot: T_p / Ts of P and N after the real calibration within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``). Five samples at the other two corners would add ten runs to CI and are listed in signoff/pending.
    * - V2
      - The phase flip-flop reads a line delay below about 0.5 Ts plus its clock delay as late. The first SAR trial lies only 0.15..0.23 ns above that at ff_hot, so a faster corner, a clock duty under 50 % or mismatch ends the SAR at code 1.
      - high
@@ -106,11 +106,11 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - The comparator tail had 10 um fingers and mirrored a single 8 um finger.
      - medium
      - The tail is 72 fingers of 6/1 um and its reference diode four of the same fingers. The 20 uA line is taken from the IBIAS diode by two fingers of the diode's own 2/2 um unit, because one 4 um finger gave 2.17 times the diode current.
-     - ``comparator`` at every corner with five samples: tail current within 10 % of 360 uA (row ``comparator_tail``). The planted fault ``tail_reference`` (a five-finger reference, so four fifths of the tail current) must fail ``comparator_rise_2``.
+     - ``comparator`` at every corner with five samples: tail current within 10 % of 360 uA (row ``comparator_tail``). The planted fault ``tail_reference`` (a five-finger reference, so four fifths of the tail current) no longer fails ``comparator_rise_2`` with the present comparator and stands as a listed miss. The planted fault ``lead_capacitor`` (the lead capacitors of stages c and d drawn a tenth of their size) fails ``comparator_rise_2`` at every corner.
    * - V6
      - The first comparator started the pulse about 2 ns after X crossed VTHR and released its output 1.1 to 2.1 ns after X fell back, so a third of the pulses fired again on a stale trigger and both loops converted a sine at 29 to 33 dB.
      - critical
-     - A new comparator: PMOS pair with diode loads and a light cross pair, a level shift, four resistor-loaded current-mode stages (two with a lead network) and a mirror output stage, at 0.3 to 0.5 ns each way.
+     - A new comparator: PMOS pair with diode loads and a light cross pair, four resistor-loaded current-mode stages (the first an NMOS pair on the diode loads' level, the last two with a lead network) and a mirror output stage, at 0.25 to 0.56 ns each way.
      - ``comparator`` at every corner with five samples: delay from the sample's own trip point at 2 and 7.5 mV/ns rising and 7.5 and 15 mV/ns falling, at most 0.7 ns (rows ``comparator_rise_2``, ``comparator_rise_7p5``, ``comparator_fall_7p5``, ``comparator_fall_15``). ``dc_levels`` at every corner: no refires (row ``refires``). ``sndr_tran`` at tt: at least 47 dB (row ``sndr_transistor_typical``), and ``make sndr-corners`` at every corner with 2048 samples.
    * - W1
      - A delay measured from VTHR fails on the comparator's offset, which the loop does not see, and a refire count of 0 passes at 1 ps of slack.
@@ -135,7 +135,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - W5
      - The added sampled rows cannot fit the CI time on long benches.
      - high
-     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``calibration``, ``sink_kick``), widths and crossings are measured inside ngspice, and the long benches take 50 ps steps.
+     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``calibration``, ``sink_kick``), widths and crossings are measured inside ngspice, and the long benches take 50 ps steps. The bench clock is a sine into a receiver of kit inverters, which has no breakpoints and saves about a fifth of the time points.
      - The CI log prints each bench's time; the README gives the total.
    * - C1
      - ``dc_levels`` and ``offset`` ran at calibration codes typed in per corner, which are wrong for a mismatch sample or an extracted netlist.

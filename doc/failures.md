@@ -118,3 +118,15 @@ The mirrors and their resistors were removed. Stage a is now an NMOS pair of 14/
 | supply at balance (supply_balance_ua, tt, no mismatch) | 648.6 uA | 641.5 uA |
 
 The whole macro then drew 3.169 mW at tt (active bench, against 3.2) and 1.81 uA in power-down at ff_hot (powerdown bench). The tail current rose by 1 to 3 uA, because the wider pair leaves the tail more drain voltage. The ss_cold sample that was low now reads 322.8 uA and the highest ff_hot sample 395.8 uA, against 324 to 396. With the planted tail fault (four fifths of the tail current) the delay at 2 mV/ns now stays at or below 0.64 ns at every corner, so that fault no longer fails the delay rows, while it fails the tail row at every corner and sample.
+
+## Active power after the longer starving devices
+With the longer starving devices and the bsp diode on twice the DAC current, the active bench read 3.287 mW at tt against 3.2. The replica's counter and capture flip-flops sat in reset after calibration, but their clock pins still toggled, so the replica's clock now passes a kit clock gate (sg13g2_lgcp_1) that closes with the calibration enable (3.227 mW in the next run, which also measured a shorter window). The bsp diode went back to one copy of the DAC current with four stage devices: the calibration bench gave the same codes at tt (106 to 109 over five samples) and widths of 0.999 to 1.034 Ts. Halving the whole DAC (a 10 uA reference and a bs diode of two stage devices) was tried too. It raised the codes at tt by about three and T_p by 2.5 %, because bs then settled too slowly within a SAR trial, and it was not kept.
+
+## Gate-line step at ss_cold
+The gate line stepped 1.59 mV at ss_cold against the 1 mV row (gate_line bench), because its compensating MOS capacitor was sized for the earlier single-finger mirrors. It took back more charge than the two-finger mirrors hand over at ss_cold, and ng sat below its final value after release. At 2/2 um the step is 0.54, 0.71 and 0.44 mV at tt, ss_cold and ff_hot.
+
+## Drift bench restarted the clock off phase
+The drift bench stops the clock after the calibration and restarts it for the late widths. The restart put the late clock edges half a period off those of the first burst, so the last-tap sampler met the late pulses at another phase. With the restart in phase the drift at tt reads 0.91 % (calibration_drift bench, in the run that moved the clock to a sine) against 0.49 % before.
+
+## Planted tail fault no longer caught
+With the comparator whose second stage sits on o1, a tail at four fifths of its current slows the delay at 2 mV/ns only to 0.64 ns, so the planted fault `tail_reference` passes `comparator_rise_2` (comparator bench, five samples at every corner). It fails the tail row at every corner, but that row already misses at ss_cold without the fault. The fault stays in as a listed miss, and the lead-capacitor slip (`lead_capacitor`, 1.17 to 1.33 ns at 2 mV/ns) is the planted fault that the comparator rows catch.
