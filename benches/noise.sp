@@ -43,8 +43,8 @@ wrdata noise_ac.txt v(fex)
 noise v(fex) vfe dec 20 100k 10meg
 setplot noise1
 wrdata noise_front.txt inoise_spectrum
-* Referred from the last linear stage, so the level shift and the current-mode stages count.
-* Read at the first stage's output it left out the level shift, which dominates.
+* Referred from the last linear stage, so every current-mode stage counts. Read at the first
+* stage's output it left out the stages behind a gain of only 2, which dominated.
 noise v(xcmp.odp,xcmp.odn) vcx dec 20 100k 10meg
 setplot noise3
 wrdata noise_comparator.txt inoise_spectrum

@@ -30,7 +30,7 @@ When PD rises, the header opens VDDD_SW, the clock gate stops CLK at the pin, th
 | Block | Ports | Contents |
 |---|---|---|
 | `frontend` | vin x vss | rppd R of 4 kOhm and cap_cmim C of 10 pF |
-| `comparator` | x vthr trig bp pd vdda vss | PMOS pair with a 360 uA tail and diode loads, level shift, four resistor-loaded current-mode stages (two with a lead network), mirror output stage and inverter, 0.3 to 0.5 ns each way |
+| `comparator` | x vthr trig bp pd vdda vss | PMOS pair with a 360 uA tail and diode loads, four resistor-loaded current-mode stages (the first an NMOS pair on the loads' level, the last two with a lead network), mirror output stage and inverter, 0.25 to 0.56 ns each way |
 | `monostable` | trig o15 lin pulse pd vdda vss | lockout (idle = T XNOR o15), toggle flip-flop reset in PD, line driver, pulse = T XOR o15 |
 | `delayline` | in o1..o15 bs bsp vdda vss | 15 stages starved on both sides, each tap buffered by one isolation inverter |
 | `sink` | x pulse ng nd pd vdda vss | 26/2 um NMOS sink steered between X and a dump node held near X by a follower, whose drain switch opens in PD |
