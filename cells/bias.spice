@@ -83,7 +83,7 @@ XMdx6 vss cb6 da6 vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u
 * bs diode, four of each stage's starving NMOS, shared by the P, N and replica lines
 * The diode is tied directly and switched at its source, because a pass gate between gate and
 * drain is nearly off at 0.4..0.6 V and left bs settling for tens of ns at ss_cold.
-XMbs bs bs nfoot vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMbs bs bs nfoot vss sg13_lv_nmos w=5.6u l=0.7u ng=2 as=1.9p ad=1.06p ps=12.2u pd=6.16u
 XMf1 nfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMu4 bs pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
@@ -92,7 +92,7 @@ XMu4 bs pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.
 * current, tried for the settling of the 45 PMOS gates on bsp, gave the same codes and widths
 * after calibration and cost 28 uW of the active power.
 * The wide switch and head leave bsp enough headroom for XMn5 at ss_cold and code 0.
-XMn5 n5 bs vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMn5 n5 bs vss vss sg13_lv_nmos w=5.6u l=0.7u ng=2 as=1.9p ad=1.06p ps=12.2u pd=6.16u
 XMs5 bsp pdb n5 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XMbsp bsp bsp phead vdda sg13_lv_pmos w=32u l=0.8u ng=8 as=7.1p ad=6.5p ps=41.2u pd=36.8u
 XMh1 phead pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.7u pd=21.9u

@@ -7,7 +7,9 @@
 XMps sp bsp vdda vdda sg13_lv_pmos w=8u l=0.8u as=2.32p ad=2.32p ps=16.6u pd=16.6u
 XMp out in sp vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMn out in sn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMns sn bs vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* The NMOS has the gate area of the first 2.8/0.35 um device. At 2/1 um the 45 gates, held at VDDA
+* in power-down, drew 0.2 uA more tunnelling current at ff_hot, over the power-down row.
+XMns sn bs vss vss sg13_lv_nmos w=1.4u l=0.7u as=0.406p ad=0.406p ps=3.38u pd=3.38u
 .ends delaystage
 
 .subckt isolation in out vdda vss

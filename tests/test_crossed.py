@@ -27,6 +27,14 @@ def test_parse_keeps_a_row_that_was_not_measured():
     assert rows == [("offset", "not measured", "1 of 1 runs gave no value")]
 
 
+def test_parse_reads_figures_of_a_run_with_conditions():
+    text = ("replica_phase ss_hot_low duty=0.45: replica_fastest_ts=0.61, replica_early_fastest=1\n"
+            "replica_phase ss_hot_low duty=0.55: replica_fastest_ts=0.63, replica_early_fastest=1\n")
+    _, figures = crossed.parse(text)
+    assert figures["replica_fastest_ts"] == "0.61"
+    assert figures["replica_early_fastest"] == "1"
+
+
 def test_parse_of_garbled_output_finds_nothing():
     rows, figures = crossed.parse("Segmentation fault\nrow without a colon\n")
     assert rows == [] and figures == {}

@@ -36,7 +36,8 @@ BLOCKS = [
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the \w+)?: (.*)$")
-FIGURES = re.compile(r"^(\S+) (\S+)(?: mismatch)?: (.*)$")
+# bench, corner and any condition words such as duty=0.45, then the figures
+FIGURES = re.compile(r"^(\S+) (\S+)(?: [^:\s]+)*: (.*)$")
 
 
 def run(bench, corner):

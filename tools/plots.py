@@ -14,6 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pfm_measure as measure  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import offset  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "pembroke_pulse", "spec")
 OUT = os.path.join(ROOT, "doc", "img")
@@ -70,7 +73,8 @@ def loop():
     """X, trig and the pulse of the P loop at +90 % of full scale, tt, first mismatch sample."""
     waves = measure.read_waves(os.path.join(RUN, "offset", "tt_sample_1", "offset.txt"))
     t = waves["time"] * 1e9
-    shown = (t >= 150) & (t <= 170)
+    start = (offset.STEP_TIME + 1e-9 + offset.LOCKOUT_SETTLE) * 1e9 + 40
+    shown = (t >= start) & (t <= start + 20)
     fig, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
     axes[0].plot(t[shown], 1e3 * (waves["v(xp)"] - waves["v(vthr)"])[shown], linewidth=0.8)
     axes[0].set_ylabel("X - VTHR (mV)")

@@ -130,3 +130,6 @@ The drift bench stops the clock after the calibration and restarts it for the la
 
 ## Planted tail fault no longer caught
 With the comparator whose second stage sits on o1, a tail at four fifths of its current slows the delay at 2 mV/ns only to 0.64 ns, so the planted fault `tail_reference` passes `comparator_rise_2` (comparator bench, five samples at every corner). It fails the tail row at every corner, but that row already misses at ss_cold without the fault. The fault stays in as a listed miss, and the lead-capacitor slip (`lead_capacitor`, 1.17 to 1.33 ns at 2 mV/ns) is the planted fault that the comparator rows catch.
+
+## Power-down current after the longer starving devices
+The powerdown bench read 2.094 uA at ff_hot against 2 uA once the starving devices were 2/1 um (NMOS) and 8/0.8 um (PMOS). In power-down bs is pulled to VDDA and bsp to ground, so that every stage drives its tap, and the 45 starving NMOS and 45 PMOS then draw gate tunnelling current across their whole gate areas. An operating-point deck of both loops, bias and replica in power-down at ff_hot gave 1,467 nA with the first 2.8/0.35 um and 5.6/0.35 um devices and 1,816 nA with the long ones, 200 nA of it from the NMOS. Holding bs a threshold below VDDA with an NMOS follower, and bsp a threshold above ground, gave 1,292 nA in that deck, but the powerdown bench then read 3.86 uA: the followers charge the large bs and bsp nodes in their subthreshold region and were still doing so 150 to 250 ns after power-down. The starving NMOS now has the gate area of the first device at the same W/L (1.4/0.7 um), and the bs diode and its mirror follow it.
