@@ -116,7 +116,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - A delay measured from VTHR fails on the comparator's offset, which the loop does not see, and a refire count of 0 passes at 1 ps of slack.
      - high
      - Each delay is measured from the trip point that the same run finds with a slow ramp, and the lockout slack is a row of its own.
-     - ``comparator`` as for V6. ``offset`` at every corner with five samples: slack from trig falling to the line becoming idle, at least 0.3 ns at +90 % of full scale (row ``lockout_slack``).
+     - ``comparator`` as for V6. ``offset`` at tt with five samples: slack from trig falling to the line becoming idle, at least 0.3 ns at +90 % of full scale (row ``lockout_slack``). Five samples at ss_cold and ff_hot are listed in signoff/pending, and ``make crossed`` judges the nominal loop at the crossed corners (row ``crossed_lockout_slack``).
    * - W2
      - A T_p floor of 1.00 Ts fails on the line-to-line mismatch of the starved stages, although the loop converts as well at 0.98 Ts.
      - high

@@ -6,8 +6,8 @@ Both loops, their bias and the replica run on the transistor schematic (junction
 
 | corner | SNDR (dB) | H2 (dBc) | H3 (dBc) | code | tone (MHz) | samples | refires P | refires N | run time (s) | against 47 dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 32.3 | -50.9 | -43.4 | 100 | 2.1973 | 2048 | 220 | 222 | 3160 | missed |
-| ss_cold | 33.1 | -43.2 | -39.9 | 49 | 2.1973 | 2048 | 202 | 198 | 2917 | missed |
-| ff_hot | 35.2 | -44.6 | -40.6 | 109 | 2.1973 | 2048 | 242 | 236 | 3303 | missed |
+| tt | 48.7 | -59.4 | -56.2 | 106 | 2.1973 | 2048 | 8 | 4 | 6064 | met |
+| ss_cold | 48.5 | -63.4 | -58.1 | 41 | 2.1973 | 2048 | 9 | 4 | 5952 | met |
+| ff_hot | 46.5 | -54.9 | -51.9 | 114 | 2.1973 | 2048 | 5 | 1 | 6379 | missed |
 
-The corners ran side by side, one core each, in 55 minutes. Refires are pulses that start less than 0.5 Ts after the previous pulse on the same side ends.
+The corners ran side by side, one core each, in 106 minutes. Refires are pulses that start less than 0.5 Ts after the previous pulse on the same side ends.
