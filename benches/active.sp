@@ -21,7 +21,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vdda) i(vddd) i(v.xmacro.vlogic) v(dvalid) v(vdda)
-tran 20p 244n 0 50p
+tran 20p 244n 0 100p
 wrdata active.txt v(clk) i(vdda) i(vddd) i(v.xmacro.vlogic) v(dvalid) v(vdda)
 .endc
 .end

@@ -16,8 +16,10 @@ Pulse width at the end of the calibration and 1 us later
 .control
 set num_threads=1
 * With the logic's XSPICE devices ngspice lowers trtol from 7 to 1, which doubled the time
-* points; keep the time-step control of the analog-only benches.
-set xtrtol=7
+* points. Here trtol is 3 with a 100 ps largest step: with trtol 7 at 100 ps single widths scattered
+* by 1.5 % (and this row read 1.7 % at tt), while trtol 3 at 100 ps gave the widths of trtol 7 at
+* 50 ps in a loop deck, and the long idle stretch still runs at 100 ps.
+set xtrtol=3
 save v(vddd) v(cal_en) v(pulsep) v(pulsen)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 tran 20p 1182n 0 100p

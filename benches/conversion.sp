@@ -26,7 +26,7 @@ set wr_vecnames
 echo "vinp_v = 0.525"
 echo "vinn_v = 0.375"
 save v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dvalid) v(vdda) v(pd)
-tran 20p 250n 0 50p
+tran 20p 250n 0 100p
 wrdata conversion.txt v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dvalid) v(vdda) v(pd)
 rusage totaltime
 .endc

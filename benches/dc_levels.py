@@ -15,15 +15,25 @@ FULL_SCALE = 0.15
 COMMON_MODE = 0.45
 RELEASE = 2e-9
 PERIOD = 2e-9
-SETTLE = 32 * PERIOD
+# The first level settles from the release: X starts at the input, and at zero input the loops
+# fired back to back until 73, 75 and 97 ns after the release at ff_hot, tt and ss_cold. Each later
+# level follows a 1 ns step, after which X is back at VTHR within a few pulses.
+SETTLE = 56 * PERIOD
+STEP_RAMP = 1e-9
+STEP_SETTLE = 15 * PERIOD
 # 100 cycles: at +-90 % of full scale one pulse more or less moves the rate by 0.55 % of span, under
 # the 1.5 % of the rate row, and the duty comes from clipped pulse times, which have no such step.
 WINDOW = 100 * PERIOD
-STOP = RELEASE + SETTLE + WINDOW + 2 * PERIOD
 
-# A 50 ps step keeps the five levels inside the CI budget. Against 20 ps the line delays run
-# 0.7 % longer and the duty at +-90 % of full scale moves by 0.16 % of span (tt, same code),
-# which the linearity rows' 1.5 % can carry.
+# The levels follow one another in one transient, which saves four releases and first settlings
+# against a run of each level from its own wake-up. Zero comes first, because X has 0.15 V to fall
+# from there, against 0.285 V from +90 % of full scale.
+ORDER = [0, -45, -90, 45, 90]
+STARTS = {percent: RELEASE + SETTLE + index * (WINDOW + STEP_RAMP + STEP_SETTLE) for index, percent in enumerate(ORDER)}
+STOP = max(STARTS.values()) + WINDOW + 2 * PERIOD
+
+# A 50 ps largest step. At a fixed code the line delays run 1.3 % longer than at 20 ps (tt); at
+# 100 ps they ran 2.9 % longer, and single widths scattered by 1.5 %.
 STEP = "50p"
 
 
@@ -36,8 +46,27 @@ def level_inputs(percent):
     return COMMON_MODE + swing, COMMON_MODE - swing
 
 
+def inputs():
+    """VINP and VINN stepping through the levels; both sit below VTHR while the trim search runs."""
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        points = []
+        for index, percent in enumerate(ORDER):
+            name = f"l{side}_{level_name(percent)}"
+            lines.append(trim.input_param(name, f"{COMMON_MODE + sign * FULL_SCALE * percent / 100.0:.6f}"))
+            if index == 0:
+                points.append(f"0 {{{name}}}")
+            else:
+                step_at = STARTS[ORDER[index - 1]] + WINDOW
+                points.append(f"{step_at:.6g} {{{previous}}} {step_at + STEP_RAMP:.6g} {{{name}}}")
+            previous = name
+        lines.append(f"vlev{side} in{side}0 0 pwl({' '.join(points)})")
+        lines.append(f"rlev{side} in{side}0 in{side} 50")
+    return "\n".join(lines)
+
+
 def deck(env, step=STEP):
-    """One run: the trim search, then each level released from power-down at the found code."""
+    """One run: the trim search, then the five levels in one transient at the found code."""
     pulse_level = 0.5 * float(env["SIGNOFF_VDD"])
     clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
     lines = [
@@ -45,47 +74,39 @@ def deck(env, step=STEP):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         benchkit.levels("loop", "loops"),
-        trim.circuit(),
-        f".param level_p={COMMON_MODE} level_n={COMMON_MODE}",
-        trim.input_param("vinp", "level_p"),
-        trim.input_param("vinn", "level_n"),
+        trim.circuit(inp="inp", inn="inn"),
+        "* the stimulus's own input pins are left unconnected; inp and inn carry the levels",
+        f".param vinp={COMMON_MODE} vinn={COMMON_MODE}",
         benchkit.include("stimulus"),
+        inputs(),
         ".control",
         "set num_threads=1",
         "set numdgt=10",
         "save v(early) v(vddd) v(clk) v(pulsep) v(pulsen)",
         trim.search(step),
+        "reset",
+        f"tran {step} {STOP:.6g} 0 {step}",
+        benchkit.crossing_control("pulsep", "p_rise", pulse_level),
+        benchkit.crossing_control("pulsep", "p_fall", pulse_level, rising=False),
+        benchkit.crossing_control("pulsen", "n_rise", pulse_level),
+        benchkit.crossing_control("pulsen", "n_fall", pulse_level, rising=False),
+        benchkit.crossing_control("clk", "clock_rise", clock_level),
+        "rusage everything",
+        ".endc",
+        ".end",
     ]
-
-    # each level from its own wake-up
-    for percent in LEVELS_PCT:
-        name = level_name(percent)
-        vinp, vinn = level_inputs(percent)
-        lines += [
-            f"alterparam level_p = {vinp:.6f}",
-            f"alterparam level_n = {vinn:.6f}",
-            "reset",
-            f"tran {step} {STOP:.6g} 0 {step}",
-            benchkit.crossing_control("pulsep", f"{name}_p_rise", pulse_level),
-            benchkit.crossing_control("pulsep", f"{name}_p_fall", pulse_level, rising=False),
-            benchkit.crossing_control("pulsen", f"{name}_n_rise", pulse_level),
-            benchkit.crossing_control("pulsen", f"{name}_n_fall", pulse_level, rising=False),
-            benchkit.crossing_control("clk", f"{name}_clk", clock_level),
-            "rusage everything",
-        ]
-    lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def level_figures(log_text, name):
-    """Figures of both sides at one level from the crossings that ngspice measured."""
-    t0 = RELEASE + SETTLE
+def level_figures(log_text, percent):
+    """Figures of both sides in the window of one level, from the crossings that ngspice measured."""
+    t0 = STARTS[percent]
     t1 = t0 + WINDOW
-    period = measure.clock_period(benchkit.crossing_list(log_text, f"{name}_clk"), t0, t1)
+    period = measure.clock_period(benchkit.crossing_list(log_text, "clock_rise"), t0, t1)
     sides = []
     for side in "pn":
-        sides.append(measure.pulse_figures(benchkit.crossing_list(log_text, f"{name}_{side}_rise"),
-                                           benchkit.crossing_list(log_text, f"{name}_{side}_fall"),
+        sides.append(measure.pulse_figures(benchkit.crossing_list(log_text, f"{side}_rise"),
+                                           benchkit.crossing_list(log_text, f"{side}_fall"),
                                            period, t0, t1))
     return sides
 
@@ -107,8 +128,8 @@ def main(argv=None):
     except trim.TrimError as error:
         raise SystemExit(f"dc_levels: {error}")
     marks = benchkit.elapsed_marks(log)
-    if len(marks) != 1 + len(LEVELS_PCT):
-        raise SystemExit(f"dc_levels: the log holds {len(marks)} run-time marks instead of {1 + len(LEVELS_PCT)}")
+    if len(marks) != 2:
+        raise SystemExit(f"dc_levels: the log holds {len(marks)} run-time marks instead of 2")
 
     # figures of each level
     duty_differences = []
@@ -118,7 +139,7 @@ def main(argv=None):
         name = level_name(percent)
         vinp, vinn = level_inputs(percent)
         try:
-            p, n = level_figures(log, name)
+            p, n = level_figures(log, percent)
         except measure.MeasureError as error:
             raise SystemExit(f"dc_levels: {name}: {error}")
         duty_differences.append(p.duty_pct - n.duty_pct)
@@ -135,7 +156,6 @@ def main(argv=None):
         print(f"pulses_p_{name} = {p.pulses}")
         print(f"pulses_n_{name} = {n.pulses}")
         print(f"refires_{name} = {p.refires + n.refires}")
-        print(f"level_{name}_s = {marks[index + 1] - marks[index]:.0f}", flush=True)
 
     # endpoint fits over the five levels
     try:
@@ -150,6 +170,7 @@ def main(argv=None):
     print(f"refires = {refires}")
     print(f"code = {code}")
     print(f"trim_s = {marks[0]:.0f}")
+    print(f"levels_s = {marks[1] - marks[0]:.0f}")
     print(f"runtime_s = {elapsed:.0f}")
     return 0
 

@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vddd) v(clk) i(vdda) i(vddd) v(pd) v(xmacro.pulsep) v(xmacro.pulsen) v(ibias) v(vdda) v(dout0) v(dvalid)
 stop when time > 40n
-tran 20p 250n 0 50p
+tran 20p 250n 0 100p
 let pd_level = v(vddd)[0]/2
 delete all
 stop when v(xmacro.pulsep) > $&pd_level

@@ -31,7 +31,7 @@ rcode5 code0 c5 1k
 rcode6 code0 c6 1k
 
 Xbias ibias ng bp bs bsp nd c0 c1 c2 c3 c4 c5 c6 pd vdda 0 bias
-Xrep clk en lin o15 early vddd_sw vdda 0 replica
+Xrep clk en lin o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 early vddd_sw vdda 0 replica
 Xline lin o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 bs bsp vdda 0 delayline
 
 .options reltol=1e-4 abstol=1e-10 vntol=1e-5 method=gear klu

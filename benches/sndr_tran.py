@@ -21,8 +21,10 @@ RATE = 500e6
 TONE = 2e6
 BAND = 10e6
 RELEASE = 2e-9
-SETTLE = 64e-9
-STEP = "50p"
+# X starts at the input, and at zero input the loops fired back to back until 73, 75 and 97 ns
+# after the release at ff_hot, tt and ss_cold (dc_levels); the record starts after that.
+SETTLE = 112e-9
+STEP = "100p"
 TAPS = 15
 
 # Tap edges this close to a sample instant may be read one sample off through interpolation.

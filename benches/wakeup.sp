@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pd) v(dvalid) v(clk) v(pulsep) v(pulsen) v(vddd_sw) v(rst_n) v(vdda) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 * 50 ps steps: the widths below are measured here, where ngspice interpolates at its own time
-* points; read from the written record at this step they came out 0.7 % long.
+* points. At 100 ps the same run read T_p / Ts 1.4 % longer at the same code (tt).
 tran 20p 400n 0 50p
 wrdata wakeup.txt v(pd) v(dvalid) v(clk) v(pulsep) v(pulsen) v(vddd_sw) v(rst_n) v(vdda) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 

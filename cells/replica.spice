@@ -1,5 +1,5 @@
 * Replica launch and phase detector
-.subckt replica clk en lin o15 early vddd_sw vdda vss
+.subckt replica clk en lin o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 early vddd_sw vdda vss
 * gate the clock after calibration
 * The counter and capture flip-flops sit in reset once en falls, but their clock pins and the
 * capture gates still took about 20 uW of the active power. The latch opens while the clock is low,
@@ -55,4 +55,33 @@ XGout early earlyb vddd_sw vss sg13g2_inv_1
 
 * tap wire to the arbiter, as long as a loop's to its sampler (leave when drawn)
 Cwo15 o15 vss 4.5f
+
+* taps 1 to 14 loaded as the samplers load the loop taps; tap 15 drives the arbiter
+Xt1 o1 vddd_sw vss tapload
+Xt2 o2 vddd_sw vss tapload
+Xt3 o3 vddd_sw vss tapload
+Xt4 o4 vddd_sw vss tapload
+Xt5 o5 vddd_sw vss tapload
+Xt6 o6 vddd_sw vss tapload
+Xt7 o7 vddd_sw vss tapload
+Xt8 o8 vddd_sw vss tapload
+Xt9 o9 vddd_sw vss tapload
+Xt10 o10 vddd_sw vss tapload
+Xt11 o11 vddd_sw vss tapload
+Xt12 o12 vddd_sw vss tapload
+Xt13 o13 vddd_sw vss tapload
+Xt14 o14 vddd_sw vss tapload
 .ends replica
+
+* Load of one tap as a sampler puts it on a loop line: the kit flip-flop's D input (a 0.42/0.13 um
+* NMOS and PMOS from VDDD_SW) and the 4.5 fF tap wire. The isolation inverter hands part of its
+* output edge back to the line through its gate-drain capacitance, and the later its output moves,
+* the less it slows the stage: with these loads on taps 1 to 14 a loop line ran 5 % faster at tt
+* than with the taps open. The replica's taps carry the same load, so the line that the SAR trims
+* runs as fast as the lines that convert, and benches without samplers put it on the loop taps.
+.subckt tapload tap vddd_sw vss
+XMn db tap vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+XMp db tap vddd_sw vddd_sw sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+* tap wire (leave when drawn: the drawn replica tap carries a stub of the same length)
+Cw tap vss 4.5f
+.ends tapload

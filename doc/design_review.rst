@@ -60,7 +60,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - R10
      - CI time has no margin.
      - medium
-     - Loop benches carry the isolation inverters but not the sampler flip-flops. ``dc_levels`` and ``sndr_tran`` run both loops with the replica, whose trim search sets the code in the same run, but without the logic. ``offset`` runs both loops at a fixed code without the replica.
+     - Loop benches carry the isolation inverters and, on each tap, the load of its sampler flip-flop (subcircuit ``tapload``) in place of the flip-flops. ``dc_levels`` and ``sndr_tran`` run both loops with the replica, whose trim search sets the code in the same run, but without the logic. ``offset`` runs both loops with the power block and the logic's calibration.
      - ``dc_levels`` and ``sndr_tran`` print their run times, and CI prints its total.
    * - R11
      - Wires between blocks are never extracted if only leaf blocks are drawn.
@@ -86,7 +86,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - The SAR trims the replica on its own DAC copy while the P and N lines run on another, 2.5..3 % of T_p apart (one sigma), and the replica's last tap lacks the sampler pin and tap wire of a loop's. Five mismatch samples at a fixed code gave 0.979..1.065 Ts on one line.
      - high
      - One steered DAC and one pair of bias diodes drive the P, N and replica lines. The bs and bsp diodes each carry four times a stage's starving current, so the shared lines settle within one replica decision although all three lines kick them. The starving devices are 1 um (NMOS) and 0.8 um (PMOS) long, which puts the line-to-line spread near 0.6 % of Ts one sigma. The replica's last tap carries a sampler flip-flop pin and a 4.5 fF wire, as each loop's does, and the arbiter sees q1 through an RC low-pass and a buffer and o15 through two buffers, which puts its decision point near Ts at every corner.
-     - ``calibration`` at tt with five samples, and nominal at ss_cold and ff_hot: T_p / Ts of P and N after the real calibration within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``). Five samples at the other two corners would add ten runs to CI and are listed in signoff/pending.
+     - ``offset`` at every corner with five samples: T_p / Ts of P and N after the real calibration (loops, replica, power block and logic, zero input) within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``). The replica's taps 1 to 14 carry the load that a sampler puts on a loop tap (subcircuit ``tapload``): with them open, the loop lines ran 5 % faster than the replica and the full macro converted at T_p of 0.94 Ts at tt. The ss_cold samples miss the 1.05 ceiling and are listed in signoff/pending.
    * - V2
      - The phase flip-flop reads a line delay below about 0.5 Ts plus its clock delay as late. The first SAR trial lies only 0.15..0.23 ns above that at ff_hot, so a faster corner, a clock duty under 50 % or mismatch ends the SAR at code 1.
      - high
@@ -116,12 +116,12 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - A delay measured from VTHR fails on the comparator's offset, which the loop does not see, and a refire count of 0 passes at 1 ps of slack.
      - high
      - Each delay is measured from the trip point that the same run finds with a slow ramp, and the lockout slack is a row of its own.
-     - ``comparator`` as for V6. ``offset`` at tt with five samples: slack from trig falling to the line becoming idle, at least 0.3 ns at +90 % of full scale (row ``lockout_slack``). Five samples at ss_cold and ff_hot are listed in signoff/pending, and ``make crossed`` judges the nominal loop at the crossed corners (row ``crossed_lockout_slack``).
+     - ``comparator`` as for V6. ``offset`` at every corner with five samples: after the real calibration, both loops step to +90 % of their full scale and the slack from trig falling to the line becoming idle is at least 0.3 ns at every re-arm of 40 cycles (row ``lockout_slack``). ``make crossed`` judges the nominal loops at the crossed corners (row ``crossed_lockout_slack``).
    * - W2
      - A T_p floor of 1.00 Ts fails on the line-to-line mismatch of the starved stages, although the loop converts as well at 0.98 Ts.
      - high
      - The rows after the real calibration hold 0.98 to 1.05 Ts, and the replica-to-line difference is reported on its own.
-     - ``calibration`` as for V1.
+     - ``offset`` as for V1.
    * - W3
      - The drift of V3 cannot be waited out, because DVALID comes at 167 ns of the 200 ns allowed.
      - high
@@ -135,10 +135,10 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - W5
      - The added sampled rows cannot fit the CI time on long benches.
      - high
-     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``calibration``, ``sink_kick``), widths and crossings are measured inside ngspice, and the long benches take 50 ps steps. The bench clock is a sine into a receiver of kit inverters, which has no breakpoints and saves about a fifth of the time points.
+     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``sink_match``); one ``offset`` run per sample carries the offset, the calibrated widths and the lockout slack. Widths and crossings are measured inside ngspice; benches that judge widths or the SNDR keep 50 ps steps, while ``conversion``, ``active``, ``powerdown`` and the full-scale wake-ups, whose figures are codes and currents, take 100 ps. ``dc_levels`` runs its five levels in one transient. The bench clock is a sine into a receiver of kit inverters, which has no breakpoints and saves about a fifth of the time points.
      - The CI log prints each bench's time; the README gives the total.
    * - C1
      - ``dc_levels`` and ``offset`` ran at calibration codes typed in per corner, which are wrong for a mismatch sample or an extracted netlist.
      - medium
-     - Each run finds its code with a trim search of the replica in the same ngspice run, which keeps the mismatch sample.
-     - ``dc_levels`` and ``offset`` print the code they found.
+     - ``dc_levels`` and ``sndr_tran`` find their code with a trim search of the replica in the same ngspice run, which keeps the mismatch sample; ``offset`` runs the real calibration of the logic.
+     - ``dc_levels``, ``sndr_tran`` and ``offset`` print the code they found.

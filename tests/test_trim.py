@@ -55,7 +55,7 @@ def test_circuit_text():
     assert re.search(r"^Xloops ap an vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4 code5 code6$",
                      text, re.M)
     assert "+ xp xn pulsep pulsen vddd vdda 0 loops" in text
-    assert len(re.findall(r"^Cs[pn]\d+ o[pn]\d+ 0 5\.9f$", text, re.M)) == 30
+    assert len(re.findall(r"^Xtl[pn]\d+ o[pn]\d+ vddd 0 tapload$", text, re.M)) == 30
     assert ".param code=64 cal=1 quiet=1 wake=0" in text
     assert "vpd pd0 0 pwl(0 {vddd*wake} 2n {vddd*wake} 2.05n 0)" in text
     assert "vcal cal0 0 {vddd*cal}" in text

@@ -32,7 +32,7 @@ BLOCKS = [
                                   "replica_late_slowest"]),
     ("sampler", "sampler_block", ["captured_ok"]),
     ("power", "power_block", ["sequence_ok", "clkg_static", "vdddsw_up_ns"]),
-    ("loop", "offset", ["code", "slack_min_ns", "stale_rearms", "offset_pct"]),
+    ("loop", "offset", ["calibrated_code", "tp_ratio_p", "tp_ratio_n", "slack_min_ns", "stale_rearms", "offset_pct"]),
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the \w+)?: (.*)$")

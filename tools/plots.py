@@ -14,8 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pfm_measure as measure  # noqa: E402
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-import offset  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
+import offset as offset_post  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "pembroke_pulse", "spec")
@@ -73,7 +73,7 @@ def loop():
     """X, trig and the pulse of the P loop at +90 % of full scale, tt, first mismatch sample."""
     waves = measure.read_waves(os.path.join(RUN, "offset", "tt_sample_1", "offset.txt"))
     t = waves["time"] * 1e9
-    start = (offset.STEP_TIME + 1e-9 + offset.LOCKOUT_SETTLE) * 1e9 + 40
+    start = offset_post.WINDOW[0] * 1e9 + 40
     shown = (t >= start) & (t <= start + 20)
     fig, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
     axes[0].plot(t[shown], 1e3 * (waves["v(xp)"] - waves["v(vthr)"])[shown], linewidth=0.8)
@@ -85,7 +85,7 @@ def loop():
     for axis in axes:
         axis.grid(True)
     axes[-1].set_xlabel("time (ns)")
-    fig.suptitle("loop P at +90 % of full scale, offset bench, tt sample 1, transistor schematic", fontsize=10)
+    fig.suptitle("loop P at +90 % of full scale after the calibration, tt sample 1, transistor schematic", fontsize=10)
     fig.text(0.01, 0.005, STAMP, fontsize=6)
     fig.savefig(os.path.join(OUT, "loop.png"), dpi=80)
 

@@ -24,8 +24,6 @@ SETTLE = 32e-9
 # Inputs below VTHR keep both loops idle, so only the replica line toggles.
 QUIET_INPUT = 0.2
 
-# Bench sampler load on each tap: the kit flip-flop's D pin (1.4 fF) and the tap wire (4.5 fF)
-TAP_LOAD = "5.9f"
 
 CODE_PATTERN = re.compile(r"^trim_code = (\S+)\s*$", re.MULTILINE)
 
@@ -62,7 +60,7 @@ def circuit(inp="vinp", inn="vinn"):
         f"rc{bit} c{bit}0 code{bit} 1k" for bit in range(BITS))
     taps_p = " ".join(f"op{tap}" for tap in range(1, 16))
     taps_n = " ".join(f"on{tap}" for tap in range(1, 16))
-    loads = "\n".join(f"Cs{side}{tap} o{side}{tap} 0 {TAP_LOAD}" for side in "pn" for tap in range(1, 16))
+    loads = "\n".join(f"Xtl{side}{tap} o{side}{tap} vddd 0 tapload" for side in "pn" for tap in range(1, 16))
     return f"""\
 * trim controls, changed by alterparam between runs
 .param code={MIDSCALE} cal=1 quiet=1 wake=0
@@ -86,7 +84,8 @@ Xloops {inp} {inn} vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4
 + {taps_n}
 + xp xn pulsep pulsen vddd vdda 0 loops
 
-* Each tap carries the load of its sampler, because the bench samples the taps ideally.
+* Each tap carries the load of its sampler (the replica's tap load: D input and tap wire), because
+* the bench samples the taps ideally.
 {loads}
 
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu

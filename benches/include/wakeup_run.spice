@@ -13,6 +13,6 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(dvalid) v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(xmacro.vddd_sw) v(xmacro.rst_n) v(vdda) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
-tran 20p 340n 0 50p
+tran 20p 340n 0 100p
 wrdata wakeup.txt v(pd) v(dvalid) v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(xmacro.vddd_sw) v(xmacro.rst_n) v(vdda) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 .endc

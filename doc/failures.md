@@ -133,3 +133,9 @@ With the comparator whose second stage sits on o1, a tail at four fifths of its 
 
 ## Power-down current after the longer starving devices
 The powerdown bench read 2.094 uA at ff_hot against 2 uA once the starving devices were 2/1 um (NMOS) and 8/0.8 um (PMOS). In power-down bs is pulled to VDDA and bsp to ground, so that every stage drives its tap, and the 45 starving NMOS and 45 PMOS then draw gate tunnelling current across their whole gate areas. An operating-point deck of both loops, bias and replica in power-down at ff_hot gave 1,467 nA with the first 2.8/0.35 um and 5.6/0.35 um devices and 1,816 nA with the long ones, 200 nA of it from the NMOS. Holding bs a threshold below VDDA with an NMOS follower, and bsp a threshold above ground, gave 1,292 nA in that deck, but the powerdown bench then read 3.86 uA: the followers charge the large bs and bsp nodes in their subthreshold region and were still doing so 150 to 250 ns after power-down. The starving NMOS now has the gate area of the first device at the same W/L (1.4/0.7 um), and the bs diode and its mirror follow it.
+
+## Loop lines faster than the replica by their sampler load
+The benches that find their code by a trim search (dc_levels, offset, sndr_tran) ran T_p at 0.92 to 0.94 Ts at tt and ff_hot, while the wake-up and calibration benches read 0.99 to 1.03 Ts at codes within a few steps. A scratch deck of both loops at the fixed code 100 (tt, 50 ps step, zero input) gave a mean width of 1.863 ns with 5.9 fF on every tap, as the trim benches load them, and 1.964 ns with only tap 15 loaded, as the wake-up and calibration benches did: the bias nodes were the same to 2 mV in both. Each tap's isolation inverter hands part of its output edge back to the line through its gate-drain capacitance, and a loaded output moves later, when the stage has already switched, so a loaded tap slows its stage less. The full macro, whose samplers load all 15 taps, agreed with the trim benches: the CI conversion runs of the earlier design read 0.941, 1.003 and 0.950 Ts at tt, ss_cold and ff_hot, against 0.994, 1.034 and 1.013 in the wake-up bench at the same corners. The replica's taps 1 to 14 were open, so the SAR trimmed a line 5 % slower than the ones that convert, and the short pulses refired. Each replica tap now carries the load that a sampler puts on a loop tap (the kit flip-flop's D input pair and the 4.5 fF tap wire, subcircuit tapload in the replica), and the benches without samplers put the same load on taps 1 to 14 of both loop lines.
+
+## Calibrated width above the ceiling at ss_cold, with the replica's taps loaded
+With the replica's taps loaded like the loop taps, the offset bench (real calibration, 50 ps step, zero input) read T_p / Ts of 0.996 at tt (code 105), 1.039 at ss_cold (code 49) and 0.991 at ff_hot (code 114) on the nominal devices, and the two ss_cold mismatch samples read 1.060 to 1.073 (code 57) against the 1.05 ceiling, while the five tt samples read 0.996 to 1.030. The arbiter decides at a line delay of 0.97 to 0.99 Ts at every corner; what moves is the pulse's excess over its line's delay, about 0.03 Ts at tt, 0.09 Ts at ss_cold and under 0.01 Ts at ff_hot. Two replicas were tried beside the present one (two buffers on o15, 17.3 um rppd before the q1 buffer): three buffers with 28 um read 1.009, 1.083 and 0.992 at tt, ss_cold and ff_hot, and three buffers with 23 um read 0.997, 1.030 and 0.992. A buffer took 1.3 % of Ts off tt and 6.9 % off ss_cold, and each um of rppd added 0.24 % at tt and 1.06 % at ss_cold (the resistor is at wcs there), so the two knobs move ss_cold against tt in nearly the same ratio and cannot flatten the corners. The present replica stays; the ss_cold samples of the width rows are listed open.
