@@ -26,7 +26,8 @@ set wr_vecnames
 echo "vinp_v = 0.525"
 echo "vinn_v = 0.375"
 save v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dvalid) v(vdda) v(pd)
-tran 20p 250n 0 100p
+* 50 ps largest step: at 100 ps the run at ff_hot stopped on a time step too small at 170 ns
+tran 20p 250n 0 50p
 wrdata conversion.txt v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dvalid) v(vdda) v(pd)
 rusage totaltime
 .endc

@@ -24,7 +24,8 @@ RELEASE = 2e-9
 # X starts at the input, and at zero input the loops fired back to back until 73, 75 and 97 ns
 # after the release at ff_hot, tt and ss_cold (dc_levels); the record starts after that.
 SETTLE = 112e-9
-STEP = "100p"
+# 50 ps largest step: at 100 ps the same bench read 43.9 to 44.4 dB against 47.9 dB (tt)
+STEP = "50p"
 TAPS = 15
 
 # Tap edges this close to a sample instant may be read one sample off through interpolation.

@@ -135,7 +135,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - W5
      - The added sampled rows cannot fit the CI time on long benches.
      - high
-     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``sink_match``); one ``offset`` run per sample carries the offset, the calibrated widths and the lockout slack. Widths and crossings are measured inside ngspice; benches that judge widths or the SNDR keep 50 ps steps, while ``conversion``, ``active``, ``powerdown`` and the full-scale wake-ups, whose figures are codes and currents, take 100 ps. ``dc_levels`` runs its five levels in one transient. The bench clock is a sine into a receiver of kit inverters, which has no breakpoints and saves about a fifth of the time points.
+     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``sink_match``); one ``offset`` run per sample carries the offset, the calibrated widths and the lockout slack. Widths and crossings are measured inside ngspice; benches that judge widths or the SNDR keep 50 ps steps, while ``active``, ``powerdown`` and the full-scale wake-ups, whose figures are codes and currents, take 100 ps (``conversion`` stopped on a time step too small at ff_hot at 100 ps and keeps 50 ps). ``dc_levels`` runs its five levels in one transient. The bench clock is a sine into a receiver of kit inverters, which has no breakpoints and saves about a fifth of the time points.
      - The CI log prints each bench's time; the README gives the total.
    * - C1
      - ``dc_levels`` and ``offset`` ran at calibration codes typed in per corner, which are wrong for a mismatch sample or an extracted netlist.

@@ -86,7 +86,7 @@ make crossed
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels `loop`, `loops` and `core` |
 | `rtl/` | the conversion logic in SystemVerilog and its co-simulation wrapper |
-| `benches/` | ngspice decks and the command bench `dc_levels.py`, with their post scripts |
+| `benches/` | ngspice decks and the command benches `dc_levels.py` and `sndr_tran.py`, with their post scripts |
 | `tools/` | waveform measurements and deck assembly for command benches |
 | `tests/` | unit tests of the measurements, and the logic's Icarus benches |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
@@ -94,4 +94,4 @@ make crossed
 
 ## Open items
 
-The real-number model, the SNDR rows that need it, the OpenROAD flow of the logic, the drawn core and the planted faults of the model, the layout and the logic are not built yet. On transistors the loops still refire on a stale trigger at every corner (40 to 72 pulses over the five DC levels), because the trim search leaves T_p near 0.93 Ts in the loop benches while the real calibration gives 0.99 to 1.03 Ts. T_p after the real calibration is 0.994 Ts at tt against a floor of 1.00, the comparator tail misses its row at one ss_cold sample, the sink charge misses at ff_hot, and the planted tail fault is no longer caught. The calibrated widths and the lockout slack run five samples at tt only, the transistor SNDR misses 47 dB at ff_hot in `make sndr-corners`, several blocks miss rows at the crossed corners, and CI takes longer than 35 minutes. Each stands in `signoff/pending` with its figure and reason, and CI prints that list.
+The real-number model, the SNDR rows that need it, the OpenROAD flow of the logic, the drawn core and the planted faults of the model, the layout and the logic are not built yet. On transistors, T_p after the real calibration misses the 1.05 ceiling in two of the five ss_cold mismatch samples (1.06 to 1.07 Ts), the comparator tail misses its row at one ss_cold sample, the sink charge misses at ff_hot, and the planted tail fault is no longer caught. The records of `make sndr-corners` and `make crossed` were made before the replica's taps were loaded and have not been made again, and CI takes longer than 35 minutes. Each stands in `signoff/pending` with its figure and reason, and CI prints that list.

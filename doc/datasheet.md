@@ -35,11 +35,11 @@ When PD rises, the header opens VDDD_SW, the clock gate stops CLK at the pin, th
 | `delayline` | in o1..o15 bs bsp vdda vss | 15 stages starved on both sides, each tap buffered by one isolation inverter |
 | `sink` | x pulse ng nd pd vdda vss | 26/2 um NMOS sink steered between X and a dump node held near X by a follower, whose drain switch opens in PD |
 | `bias` | ibias ng bp bs bsp nd code0..6 pd vdda vss | IBIAS diode and gate-line filter, comparator tail line, dump follower gate, one steered 7-bit starving DAC and one pair of bias diodes for the P, N and replica lines |
-| `replica` | clk en lin o15 early vddd_sw vdda vss | counter that launches a rising edge into a third delay line once in three cycles, phase flip-flop clocked one period after each launch |
+| `replica` | clk en lin o1..o15 early vddd_sw vdda vss | clock gate closed after calibration; counter that launches a rising edge into a third delay line once in three cycles; arbiter between o15 (through two buffers) and the next counter output (through an RC low-pass and a buffer), captured half a period later; taps 1 to 14 loaded as a sampler loads a loop tap (`tapload`: the flip-flop's D input pair and the 4.5 fF tap wire) |
 | `sampler` | t1..t15 q1..q15 clk vddd_sw vss | 15 kit flip-flops on VDDD_SW |
 | `power` | pd clk clk_g rst_n ld0..4 ldv dout0..4 dvalid vddd vddd_sw vss | hv PMOS header, NAND clock gate, 16-edge reset release, output isolation |
 
-The three lines share their bias lines, so the replica's delay at the calibrated code is the loops' delay up to the mismatch of their own stages. The levels `loop`, `loops` and `core` join the blocks, and the logic (`rtl/pfm_logic.sv`) runs beside them in the benches through ngspice's d_cosim with Icarus.
+The three lines share their bias lines, and each of their taps carries the same load, so the replica's delay at the calibrated code is the loops' delay up to the mismatch of their own stages. A tap's load reaches the line through its isolation inverter's gate-drain capacitance: loops whose taps were left open ran 5 % slower than those with their samplers. The levels `loop`, `loops` and `core` join the blocks, and the logic (`rtl/pfm_logic.sv`) runs beside them in the benches through ngspice's d_cosim with Icarus.
 
 ## Specification and results
 

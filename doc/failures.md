@@ -90,7 +90,7 @@ The powerdown bench raised PD at a fixed 46.7 ns, chosen when a P pulse was in f
 The first planted fault drew the tail reference with six fingers instead of four. At ff_hot sample 2 the comparator bench then found no trip point on its coarse ramp and stopped, and a stopped bench does not count as a catch. Its row, the tail current, also failed without the fault once it ran five samples at every corner. The fault now draws five fingers (four fifths of the current), which every run of the bench measures, and it is caught by the delay at 2 mV/ns (0.93 ns at ss_cold against 0.7).
 
 ## SNDR bench at a 100 ps step
-With a 100 ps largest step the transistor SNDR bench read 44.3 dB at tt against 49.6 dB at 50 ps (same code, earlier comparator), for only 15 % less run time, because the taps are read from the written record between the solver's points. It keeps 50 ps.
+With a 100 ps largest step the transistor SNDR bench read 44.3 dB at tt against 49.6 dB at 50 ps (same code, earlier comparator), for only 15 % less run time, because the taps are read from the written record between the solver's points. It keeps 50 ps. When the loop benches moved to 100 ps for CI time, the bench read 44.4 dB in `signoff sim` and 43.9 dB in the clean-clone CI of e65688e, against 47.9 dB at 50 ps on the same design, so it went back to 50 ps.
 
 ## Calibrated pulse width below the row's floor
 With the starving devices at 2.8/0.35 um (NMOS) and 5.6/0.35 um (PMOS), the calibration bench read T_p / Ts of 0.984 at tt (code 99), 0.973 at ss_cold (code 44) and 0.989 at ff_hot (code 109) on the nominal devices, and 0.958 to 1.006 over two mismatch samples at each corner. Three causes added up. The replica decided about 2.5 % of Ts below Ts at every corner, because the loop's line and pulse gates add 50 to 65 ps less than the replica's launch gate and arbiter take off. A DAC step is 2.0 % of the current at tt and 2.5 % at ff_hot, and the SAR ends anywhere within one step above the boundary. The line-to-line spread was 2 to 3 % one sigma, set by the threshold mismatch of the short starving devices in weak and moderate inversion.
