@@ -2,6 +2,7 @@
 # Pembroke-Pulse waveform measurements
 
 import argparse
+import os
 import sys
 from collections import namedtuple
 
@@ -447,6 +448,28 @@ def pulse_figures(rises, falls, period, t0, t1, gap=0.5):
 
 
 # command line
+
+def post_main(bench, record, figures, first=()):
+    """Main of a bench's post script: figures(waves) of the record in $SIGNOFF_DIR, printed as name = value.
+
+    first holds (name, value) pairs printed before them. Returns the exit code.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{bench}: error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        out = figures(read_waves(os.path.join(folder, record)))
+    except MeasureError as error:
+        print(f"{bench}: error: {error}".replace("=", ":"), file=sys.stderr)
+        return 1
+    for name, value in first:
+        print(f"{name} = {value}")
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

@@ -31,18 +31,7 @@ def figures(waves):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("powerdown: error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        out = figures(measure.read_waves(os.path.join(folder, "powerdown.txt")))
-    except measure.MeasureError as error:
-        print(f"powerdown: error: {error}".replace("=", ":"), file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("powerdown", "powerdown.txt", figures)
 
 
 if __name__ == "__main__":

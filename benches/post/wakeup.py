@@ -80,20 +80,8 @@ def main():
     parser.add_argument("--vinn", type=float, required=True)
     parser.add_argument("--full-scale", action="store_true", help="whole macro at full scale, where one side never fires: DOUT and timing")
     args = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("wakeup: error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        out = figures(measure.read_waves(os.path.join(folder, "wakeup.txt")), args.full_scale)
-    except measure.MeasureError as error:
-        print(f"wakeup: error: {error}".replace("=", ":"), file=sys.stderr)
-        return 1
-    print(f"vinp_v = {args.vinp}")
-    print(f"vinn_v = {args.vinn}")
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("wakeup", "wakeup.txt", lambda waves: figures(waves, args.full_scale),
+                             first=(("vinp_v", args.vinp), ("vinn_v", args.vinn)))
 
 
 if __name__ == "__main__":
