@@ -94,4 +94,4 @@ make crossed
 
 ## Open items
 
-The real-number model, the SNDR rows that need it, the OpenROAD flow of the logic, the drawn core and the planted faults of the model, the layout and the logic are not built yet. On transistors, T_p after the real calibration misses the 1.05 ceiling in two of the five ss_cold mismatch samples (1.06 to 1.07 Ts), the comparator tail misses its row at one ss_cold sample, the sink charge misses at ff_hot, and the planted tail fault is no longer caught. The records of `make sndr-corners` and `make crossed` were made before the replica's taps were loaded and have not been made again, and CI takes longer than 35 minutes. Each stands in `signoff/pending` with its figure and reason, and CI prints that list.
+The real-number model, the SNDR rows that need it, the OpenROAD flow of the logic, the drawn core and the planted faults of the model, the layout and the logic are not built yet. On transistors, T_p after the real calibration misses the 1.05 ceiling in two of the five ss_cold mismatch samples (1.06 to 1.07 Ts), the comparator tail misses its row at one ss_cold sample, the sink charge misses at ff_hot, and the planted tail fault is no longer caught. Several blocks miss rows at the crossed corners (`make crossed`), the record of `make sndr-corners` was made before the replica's taps were loaded and has not been made again, and CI takes longer than 35 minutes. Each stands in `signoff/pending` with its figure and reason, and CI prints that list.
