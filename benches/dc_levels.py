@@ -49,11 +49,11 @@ def level_inputs(percent):
 def inputs():
     """VINP and VINN stepping through the levels; both sit below VTHR while the trim search runs."""
     lines = []
-    for side, sign in (("p", 1), ("n", -1)):
+    for side_index, side in enumerate("pn"):
         points = []
         for index, percent in enumerate(ORDER):
             name = f"l{side}_{level_name(percent)}"
-            lines.append(trim.input_param(name, f"{COMMON_MODE + sign * FULL_SCALE * percent / 100.0:.6f}"))
+            lines.append(trim.input_param(name, f"{level_inputs(percent)[side_index]:.6f}"))
             if index == 0:
                 points.append(f"0 {{{name}}}")
             else:
@@ -135,7 +135,7 @@ def main(argv=None):
     duty_differences = []
     rate_differences = []
     refires = 0
-    for index, percent in enumerate(LEVELS_PCT):
+    for percent in LEVELS_PCT:
         name = level_name(percent)
         vinp, vinn = level_inputs(percent)
         try:

@@ -470,7 +470,6 @@ def post_main(bench, record, figures, first=()):
     return 0
 
 
-
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 

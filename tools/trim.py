@@ -24,7 +24,6 @@ SETTLE = 32e-9
 # Inputs below VTHR keep both loops idle, so only the replica line toggles.
 QUIET_INPUT = 0.2
 
-
 CODE_PATTERN = re.compile(r"^trim_code = (\S+)\s*$", re.MULTILINE)
 
 
