@@ -139,3 +139,9 @@ The benches that find their code by a trim search (dc_levels, offset, sndr_tran)
 
 ## Calibrated width above the ceiling at ss_cold, with the replica's taps loaded
 With the replica's taps loaded like the loop taps, the offset bench (real calibration, 50 ps step, zero input) read T_p / Ts of 0.996 at tt (code 105), 1.039 at ss_cold (code 49) and 0.991 at ff_hot (code 114) on the nominal devices, and the two ss_cold mismatch samples read 1.060 to 1.073 (code 57) against the 1.05 ceiling, while the five tt samples read 0.996 to 1.030. The arbiter decides at a line delay of 0.97 to 0.99 Ts at every corner; what moves is the pulse's excess over its line's delay, about 0.03 Ts at tt, 0.09 Ts at ss_cold and under 0.01 Ts at ff_hot. Two replicas were tried beside the present one (two buffers on o15, 17.3 um rppd before the q1 buffer): three buffers with 28 um read 1.009, 1.083 and 0.992 at tt, ss_cold and ff_hot, and three buffers with 23 um read 0.997, 1.030 and 0.992. A buffer took 1.3 % of Ts off tt and 6.9 % off ss_cold, and each um of rppd added 0.24 % at tt and 1.06 % at ss_cold (the resistor is at wcs there), so the two knobs move ss_cold against tt in nearly the same ratio and cannot flatten the corners. The present replica stays; the ss_cold samples of the width rows are listed open.
+
+## Conversion bench at a 100 ps step
+With a 100 ps largest step the conversion bench stopped at ff_hot on a time step too small at 170 ns (clean-clone CI of e65688e), and it keeps 50 ps. The active, powerdown and full-scale wake-up benches, whose figures are currents and codes, ran at 100 ps in the CI of 3481593.
+
+## DC levels counted the loops' start-up as refires
+With the five levels in one transient and the first window 66 ns after release, dc_levels counted 10 to 13 refires at its first level at every corner: X starts at the input and the loops fired back to back until 73, 75 and 97 ns after release at ff_hot, tt and ss_cold. Zero now comes first and the first window opens 114 ns after release; the transistor SNDR record likewise starts 114 ns after release. A crossing label named clk also hid the node v(clk) from the next measure, so the clock crossings are now labelled clock_rise.
