@@ -50,20 +50,30 @@ CONFIG  := signoff/pembroke_pulse.toml
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Run the converter at the typical corner: five DC levels and one conversion
+# Show the converter at the typical corner in under 10 minutes: one DC level after the trim search,
+# and the whole macro converting +50 % of full scale, side by side
 typical: logic
-	$(SIGNOFF) sim $(CONFIG) dc_levels --corner tt
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+	@mkdir -p build
+	@echo "typical: one DC level (+45 % of full scale) and one conversion (+50 %) at tt, side by side"
+	@$(SIGNOFF) sim $(CONFIG) first_level --corner tt > build/typical-level.log 2>&1 & level=$$!; \
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt > build/typical-conversion.log 2>&1; conversion=$$?; \
+	wait $$level; status=$$?; \
+	echo "typical: DC level"; cat build/typical-level.log; \
+	echo "typical: conversion"; cat build/typical-conversion.log; \
+	test $$status -eq 0 -a $$conversion -eq 0
 
 unit-test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Run every configuration whole, print what is still open, and fail on SIGNOFF FAIL
+# Run every configuration whole, print each run's CPU time and what is still open, and fail on
+# SIGNOFF FAIL or on a run whose CPU time can't be read
 signoff: logic
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); start=$$(date +%s); \
 	  echo "signoff: $$config"; \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
+	  $(PYTHON) tools/cpu_table.py build/signoff/$$name --wall $$(( $$(date +%s) - start )) || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -23,5 +23,6 @@ set wr_vecnames
 save v(clk) i(vdda) i(vddd) i(v.xmacro.vlogic) v(dvalid) v(vdda)
 tran 20p 244n 0 100p
 wrdata active.txt v(clk) i(vdda) i(vddd) i(v.xmacro.vlogic) v(dvalid) v(vdda)
+shell python3 $ROOT/tools/run_cpu.py active
 .endc
 .end

@@ -169,5 +169,6 @@ print supply_balance_ua
 
 * Read the run time from everything, because totaltime prints nothing after a reset.
 rusage everything
+shell python3 $ROOT/tools/run_cpu.py comparator
 .endc
 .end

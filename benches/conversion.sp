@@ -30,5 +30,6 @@ save v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(dout0) v(dout1) v(dout2) v(dout3
 tran 20p 250n 0 50p
 wrdata conversion.txt v(clk) v(xmacro.pulsep) v(xmacro.pulsen) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dvalid) v(vdda) v(pd)
 rusage totaltime
+shell python3 $ROOT/tools/run_cpu.py conversion
 .endc
 .end

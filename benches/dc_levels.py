@@ -13,24 +13,15 @@ import trim  # noqa: E402
 LEVELS_PCT = [-90, -45, 0, 45, 90]
 FULL_SCALE = 0.15
 COMMON_MODE = 0.45
-RELEASE = 2e-9
 PERIOD = 2e-9
-# The first level settles from the release: X starts at the input, and at zero input the loops
-# fired back to back until 73, 75 and 97 ns after the release at ff_hot, tt and ss_cold. Each later
-# level follows a 1 ns step, after which X is back at VTHR within a few pulses.
-SETTLE = 56 * PERIOD
-STEP_RAMP = 1e-9
-STEP_SETTLE = 15 * PERIOD
-# 100 cycles: at +-90 % of full scale one pulse more or less moves the rate by 0.55 % of span, under
-# the 1.5 % of the rate row, and the duty comes from clipped pulse times, which have no such step.
-WINDOW = 100 * PERIOD
+SETTLE_CYCLES = 32
+WINDOW_CYCLES = 200
 
-# The levels follow one another in one transient, which saves four releases and first settlings
-# against a run of each level from its own wake-up. Zero comes first, because X has 0.15 V to fall
-# from there, against 0.285 V from +90 % of full scale.
-ORDER = [0, -45, -90, 45, 90]
-STARTS = {percent: RELEASE + SETTLE + index * (WINDOW + STEP_RAMP + STEP_SETTLE) for index, percent in enumerate(ORDER)}
-STOP = max(STARTS.values()) + WINDOW + 2 * PERIOD
+# Each level starts with the loops active at the trimmed code and X a little below VTHR, where a
+# settled loop sits between pulses, so no wake-up burst precedes its 32 settling cycles.
+X_PRESET = 0.295
+# Clock rising edges fall near 1, 3, 5 ns, and the window ends on the 233rd.
+STOP = trim.FIRST_EDGE + (SETTLE_CYCLES + WINDOW_CYCLES) * PERIOD + 1e-9
 
 # A 50 ps largest step. At a fixed code the line delays run 1.3 % longer than at 20 ps (tt); at
 # 100 ps they ran 2.9 % longer, and single widths scattered by 1.5 %.
@@ -46,45 +37,54 @@ def level_inputs(percent):
     return COMMON_MODE + swing, COMMON_MODE - swing
 
 
-def inputs():
-    """VINP and VINN stepping through the levels; both sit below VTHR while the trim search runs."""
-    lines = []
-    for side_index, side in enumerate("pn"):
-        points = []
-        for index, percent in enumerate(ORDER):
-            name = f"l{side}_{level_name(percent)}"
-            lines.append(trim.input_param(name, f"{level_inputs(percent)[side_index]:.6f}"))
-            if index == 0:
-                points.append(f"0 {{{name}}}")
-            else:
-                step_at = STARTS[ORDER[index - 1]] + WINDOW
-                points.append(f"{step_at:.6g} {{{previous}}} {step_at + STEP_RAMP:.6g} {{{name}}}")
-            previous = name
-        lines.append(f"vlev{side} in{side}0 0 pwl({' '.join(points)})")
-        lines.append(f"rlev{side} in{side}0 in{side} 50")
-    return "\n".join(lines)
+def sources(vinp, vinn):
+    return "\n".join([
+        f"vlevp inp0 0 {vinp:.6f}",
+        "rlevp inp0 inp 50",
+        f"vlevn inn0 0 {vinn:.6f}",
+        "rlevn inn0 inn 50",
+    ])
 
 
-def deck(env, step=STEP):
-    """One run: the trim search, then the five levels in one transient at the found code."""
-    pulse_level = 0.5 * float(env["SIGNOFF_VDD"])
-    clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
-    lines = [
-        "dc_levels: trim search, then five DC levels",
+def header(env, title, **controls):
+    return [
+        title,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         benchkit.levels("loop", "loops"),
-        trim.circuit(inp="inp", inn="inn"),
-        "* the stimulus's own input pins are left unconnected; inp and inn carry the levels",
+        trim.circuit(inp="inp", inn="inn", **controls),
+        "* the stimulus's own input pins are left unconnected; inp and inn carry the level",
         f".param vinp={COMMON_MODE} vinn={COMMON_MODE}",
         benchkit.include("stimulus"),
-        inputs(),
+    ]
+
+
+def trim_deck(env, step=STEP):
+    """The trim search with both loops converting zero input, as after a wake-up."""
+    return "\n".join(header(env, "dc_levels: trim search at zero input") + [
+        sources(COMMON_MODE, COMMON_MODE),
+        ".control",
+        "set num_threads=1",
+        "save v(early) v(vddd)",
+        trim.search(step),
+        ".endc",
+        ".end",
+    ])
+
+
+def level_deck(env, percent, code, step=STEP):
+    """One level: active from the operating point at the found code, 32 cycles settling and 200 measured."""
+    pulse_level = 0.5 * float(env["SIGNOFF_VDD"])
+    clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
+    vinp, vinn = level_inputs(percent)
+    return "\n".join(header(env, f"dc_levels: {level_name(percent)} at code {code}", code=code, cal=0, wake=0) + [
+        sources(vinp, vinn),
+        "* X starts below VTHR with both comparators low",
+        f".ic v(xp)={X_PRESET} v(xn)={X_PRESET}",
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        "save v(early) v(vddd) v(clk) v(pulsep) v(pulsen)",
-        trim.search(step),
-        "reset",
+        "save v(clk) v(pulsep) v(pulsen)",
         f"tran {step} {STOP:.6g} 0 {step}",
         benchkit.crossing_control("pulsep", "p_rise", pulse_level),
         benchkit.crossing_control("pulsep", "p_fall", pulse_level, rising=False),
@@ -94,52 +94,67 @@ def deck(env, step=STEP):
         "rusage everything",
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines)
+    ])
 
 
-def level_figures(log_text, percent):
-    """Figures of both sides in the window of one level, from the crossings that ngspice measured."""
-    t0 = STARTS[percent]
-    t1 = t0 + WINDOW
-    period = measure.clock_period(benchkit.crossing_list(log_text, "clock_rise"), t0, t1)
+def level_figures(log_text):
+    """Window edges and both sides' figures of one level run, from the crossings that ngspice measured."""
+    clock = benchkit.crossing_list(log_text, "clock_rise")
+    if len(clock) < SETTLE_CYCLES + WINDOW_CYCLES + 1:
+        raise measure.MeasureError(f"{len(clock)} clock edges, and the run needs {SETTLE_CYCLES + WINDOW_CYCLES + 1}")
+    t0 = clock[SETTLE_CYCLES]
+    t1 = clock[SETTLE_CYCLES + WINDOW_CYCLES]
+    period = measure.clock_period(clock, t0, t1)
     sides = []
     for side in "pn":
         sides.append(measure.pulse_figures(benchkit.crossing_list(log_text, f"{side}_rise"),
-                                           benchkit.crossing_list(log_text, f"{side}_fall"),
-                                           period, t0, t1))
-    return sides
+                                           benchkit.crossing_list(log_text, f"{side}_fall"), period, t0, t1))
+    return (t0, t1), sides
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="five DC levels on transistors")
     parser.add_argument("--step", default=STEP, help=f"largest time step (default {STEP})")
+    parser.add_argument("--levels", default=",".join(str(level) for level in LEVELS_PCT),
+                        help="levels in percent of full scale (default the five of the linearity rows)")
     args = parser.parse_args(argv)
     env = benchkit.environment()
     folder = env["SIGNOFF_DIR"]
-    for percent in LEVELS_PCT:
+    try:
+        levels = sorted(int(text) for text in args.levels.split(","))
+    except ValueError:
+        raise SystemExit(f"dc_levels: {args.levels} is not a list of whole percentages")
+    if len(set(levels)) != len(levels) or any(abs(level) > 100 for level in levels):
+        raise SystemExit(f"dc_levels: levels {args.levels} repeat or exceed full scale")
+    for percent in levels:
         vinp, vinn = level_inputs(percent)
         print(f"dc_levels: {level_name(percent)}, VINP {vinp:.4f} V, VINN {vinn:.4f} V", flush=True)
 
-    # trim and run every level in one simulator run
-    log, elapsed = benchkit.run(deck(env, args.step), folder, "dc_levels")
+    # trim once at zero input
+    log, trim_seconds = benchkit.run(trim_deck(env, args.step), os.path.join(folder, "trim"), "trim")
     try:
         code = trim.found_code(log)
     except trim.TrimError as error:
         raise SystemExit(f"dc_levels: {error}")
-    marks = benchkit.elapsed_marks(log)
-    if len(marks) != 2:
-        raise SystemExit(f"dc_levels: the log holds {len(marks)} run-time marks instead of 2")
+    print(f"dc_levels: trim search found code {code}", flush=True)
+
+    # each level a run of its own, side by side
+    jobs = [(level_deck(env, percent, code, args.step), os.path.join(folder, level_name(percent)), level_name(percent))
+            for percent in levels]
+    results = benchkit.run_all(jobs)
 
     # figures of each level
     duty_differences = []
     rate_differences = []
     refires = 0
-    for percent in LEVELS_PCT:
+    for percent, (log, seconds) in zip(levels, results):
         name = level_name(percent)
         vinp, vinn = level_inputs(percent)
+        if "Transient op" in log or "gmin stepping failed" in log:
+            raise SystemExit(f"dc_levels: {name}: the operating point did not converge, so the run did not "
+                             "start from the preset state")
         try:
-            p, n = level_figures(log, percent)
+            (t0, t1), (p, n) = level_figures(log)
         except measure.MeasureError as error:
             raise SystemExit(f"dc_levels: {name}: {error}")
         duty_differences.append(p.duty_pct - n.duty_pct)
@@ -147,6 +162,10 @@ def main(argv=None):
         refires += p.refires + n.refires
         print(f"vinp_{name}_v = {vinp:.4f}")
         print(f"vinn_{name}_v = {vinn:.4f}")
+        print(f"settle_cycles_{name} = {SETTLE_CYCLES}")
+        print(f"window_cycles_{name} = {WINDOW_CYCLES}")
+        print(f"window_start_{name}_ns = {t0 * 1e9:.3f}")
+        print(f"window_end_{name}_ns = {t1 * 1e9:.3f}")
         print(f"duty_p_{name}_pct = {p.duty_pct:.4f}")
         print(f"duty_n_{name}_pct = {n.duty_pct:.4f}")
         print(f"duty_diff_{name}_pct = {p.duty_pct - n.duty_pct:.4f}")
@@ -156,22 +175,26 @@ def main(argv=None):
         print(f"pulses_p_{name} = {p.pulses}")
         print(f"pulses_n_{name} = {n.pulses}")
         print(f"refires_{name} = {p.refires + n.refires}")
+        print(f"runtime_{name}_s = {seconds:.0f}")
 
-    # endpoint fits over the five levels
+    # endpoint fits over the levels
+    if len(levels) < 3:
+        print(f"dc_levels: {len(levels)} levels, so no linearity: an endpoint fit needs three")
+        print(f"code = {code}")
+        return 0
     try:
-        linearity = measure.endpoint_linearity(LEVELS_PCT, duty_differences)
-        rate_linearity = measure.endpoint_linearity(LEVELS_PCT, rate_differences)
+        linearity = measure.endpoint_linearity(levels, duty_differences)
+        rate_linearity = measure.endpoint_linearity(levels, rate_differences)
     except measure.MeasureError as error:
         raise SystemExit(f"dc_levels: {error}")
     print(f"linearity_pct = {linearity:.4f}")
     print(f"rate_linearity_pct = {rate_linearity:.4f}")
-    print(f"offset_pct = {duty_differences[LEVELS_PCT.index(0)]:.4f}")
-    print(f"gain = {(duty_differences[-1] - duty_differences[0]) / (LEVELS_PCT[-1] - LEVELS_PCT[0]):.5f}")
+    if 0 in levels:
+        print(f"offset_pct = {duty_differences[levels.index(0)]:.4f}")
+    print(f"gain = {(duty_differences[-1] - duty_differences[0]) / (levels[-1] - levels[0]):.5f}")
     print(f"refires = {refires}")
     print(f"code = {code}")
-    print(f"trim_s = {marks[0]:.0f}")
-    print(f"levels_s = {marks[1] - marks[0]:.0f}")
-    print(f"runtime_s = {elapsed:.0f}")
+    print(f"trim_s = {trim_seconds:.0f}")
     return 0
 
 

@@ -60,5 +60,6 @@ print ng_powerdown_mv
 print ng_early_peak_mv
 print ng_early_dip_mv
 rusage time
+shell python3 $ROOT/tools/run_cpu.py gate_line
 .endc
 .end

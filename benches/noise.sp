@@ -51,5 +51,6 @@ wrdata noise_comparator.txt inoise_spectrum
 noise v(skx) vsk dec 20 100k 10meg
 setplot noise5
 wrdata noise_sink.txt inoise_spectrum
+shell python3 $ROOT/tools/run_cpu.py noise
 .endc
 .end

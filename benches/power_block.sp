@@ -201,5 +201,6 @@ print rst_margin_ns
 print header_drop_mv
 print clkg_static
 print sequence_ok
+shell python3 $ROOT/tools/run_cpu.py power_block
 .endc
 .end

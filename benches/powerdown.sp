@@ -45,5 +45,6 @@ if finished eq 0
   quit 1
 end
 wrdata powerdown.txt v(clk) i(vdda) i(vddd) v(pd) v(xmacro.pulsep) v(xmacro.pulsen) v(ibias) v(vdda) v(dout0) v(dvalid)
+shell python3 $ROOT/tools/run_cpu.py powerdown
 .endc
 .end

@@ -68,5 +68,6 @@ print replica_slowest_ts
 print replica_early_fastest
 print replica_late_slowest
 rusage time
+shell python3 $ROOT/tools/run_cpu.py replica_phase
 .endc
 .end

@@ -186,5 +186,6 @@ end
 * report figures
 print captured_ok
 print clk_to_q_ps
+shell python3 $ROOT/tools/run_cpu.py sampler_block
 .endc
 .end

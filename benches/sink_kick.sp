@@ -36,5 +36,6 @@ tran 5p 450n 0 10p
 let ip = -i(vxp)
 let in = -i(vxn)
 wrdata sink_kick.txt v(pulsep) v(pulsen) ip in v(ng) v(vdda) v(xsp.dump) v(xsp.d)
+shell python3 $ROOT/tools/run_cpu.py sink_kick
 .endc
 .end

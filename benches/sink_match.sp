@@ -48,5 +48,6 @@ print charge_p_fc
 print charge_n_fc
 print charge_ratio_pct
 rusage totaltime
+shell python3 $ROOT/tools/run_cpu.py sink_match
 .endc
 .end

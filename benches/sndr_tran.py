@@ -20,10 +20,10 @@ AMPLITUDE = FULL_SCALE / 2
 RATE = 500e6
 TONE = 2e6
 BAND = 10e6
-RELEASE = 2e-9
-# X starts at the input, and at zero input the loops fired back to back until 73, 75 and 97 ns
-# after the release at ff_hot, tt and ss_cold (dc_levels); the record starts after that.
-SETTLE = 112e-9
+# The loops convert the tone from the release on, through the trim search, and the record starts
+# 8 cycles after the found code is applied. X starts at the input, and the loops fire back to back
+# until 73 to 97 ns after the release, which the search outlasts.
+RECORD_START = trim.END + 16e-9
 # 50 ps largest step: at 100 ps the same bench read 43.9 to 44.4 dB against 47.9 dB (tt)
 STEP = "50p"
 TAPS = 15
@@ -38,7 +38,7 @@ def tap_nodes(side):
 
 def deck(env, cycles, samples, stem, step=STEP):
     frequency = cycles * RATE / samples
-    stop = RELEASE + SETTLE + (samples + 2) / RATE
+    stop = RECORD_START + (samples + 2) / RATE
     nodes = ["clk", "pulsep", "pulsen"] + tap_nodes("p") + tap_nodes("n")
     vectors = " ".join(f"v({node})" for node in nodes)
     return "\n".join([
@@ -47,23 +47,19 @@ def deck(env, cycles, samples, stem, step=STEP):
         f".include {env['SIGNOFF_NETLIST']}",
         benchkit.levels("loop", "loops"),
         trim.circuit(inp="inp", inn="inn"),
-        trim.input_param("vinp", COMMON_MODE),
-        trim.input_param("vinn", COMMON_MODE),
-        f".param amplitude={{quiet > 0.5 ? 0 : {AMPLITUDE}}}",
+        f".param vinp={COMMON_MODE} vinn={COMMON_MODE}",
         benchkit.include("stimulus"),
         "",
         "* The tone is added in series behind each 50 ohm source, so VINN carries the inverse of VINP.",
-        f"vtonep inp vinp sin(0 {{amplitude}} {frequency:.9g})",
-        f"vtonen inn vinn sin(0 {{-amplitude}} {frequency:.9g})",
+        f"vtonep inp vinp sin(0 {AMPLITUDE} {frequency:.9g})",
+        f"vtonen inn vinn sin(0 {-AMPLITUDE} {frequency:.9g})",
         ".control",
         "set num_threads=1",
         "set numdgt=10",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save v(early) v(vddd) {vectors}",
-        trim.search(step),
-        "reset",
-        f"tran {step} {stop:.6g} 0 {step}",
+        trim.search(step, stop),
         f"wrdata {stem}.txt {vectors}",
         "rusage everything",
         ".endc",
@@ -79,7 +75,7 @@ def measure_record(path, cycles, samples, level, clock_level=None):
     waves = measure.read_waves(path)
     t = waves["time"]
     clock_level = level if clock_level is None else clock_level
-    instants = spectrum.clock_instants(t, waves["v(clk)"], clock_level, RELEASE + SETTLE, samples)
+    instants = spectrum.clock_instants(t, waves["v(clk)"], clock_level, RECORD_START, samples)
 
     # Read each tap at the clock crossings by linear interpolation. An edge that the solver's points
     # place a few ps off may land in the neighbouring sample, and the next difference takes it back,
@@ -124,7 +120,7 @@ def main(argv=None):
     print(f"sndr_tran: {cycles} cycles in {args.samples} samples, {frequency / 1e6:.4f} MHz, "
           f"amplitude {AMPLITUDE} V a side", flush=True)
 
-    # trim, then convert the tone
+    # trim and convert the tone in one run
     log, elapsed = benchkit.run(deck(env, cycles, args.samples, stem, args.step), folder, stem)
     try:
         code = trim.found_code(log)

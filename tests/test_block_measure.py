@@ -1,5 +1,6 @@
 # Block measurement tests
 
+import importlib.util
 import os
 import sys
 
@@ -185,7 +186,11 @@ def test_noise_band_needs_points():
 
 
 def test_wakeup_windows_apart():
-    import wakeup as wakeup_post
+    # load the post script by path, because benches/wakeup.py has the same module name
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post", "wakeup.py")
+    spec = importlib.util.spec_from_file_location("wakeup_post", path)
+    wakeup_post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(wakeup_post)
     t = np.arange(0, 400 * NS, 5e-12)
     starts = [150 * NS + k * 16 * NS for k in range(15)]
     pulse = square(t, starts, 3 * NS)

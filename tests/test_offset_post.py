@@ -1,13 +1,17 @@
 # Tests of the offset bench's offset and lockout-slack figures
 
+import importlib.util
 import os
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
-import offset as post  # noqa: E402
+# load the post script by path, because benches/offset.py has the same module name
+_spec = importlib.util.spec_from_file_location(
+    "offset_post", os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post", "offset.py"))
+post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(post)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from pfm_measure import MeasureError  # noqa: E402

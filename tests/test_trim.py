@@ -56,7 +56,7 @@ def test_circuit_text():
                      text, re.M)
     assert "+ xp xn pulsep pulsen vddd vdda 0 loops" in text
     assert len(re.findall(r"^Xtl[pn]\d+ o[pn]\d+ vddd 0 tapload$", text, re.M)) == 30
-    assert ".param code=64 cal=1 quiet=1 wake=0" in text
+    assert ".param code=64 cal=1 wake=1" in text
     assert "vpd pd0 0 pwl(0 {vddd*wake} 2n {vddd*wake} 2.05n 0)" in text
     assert "vcal cal0 0 {vddd*cal}" in text
     for bit in range(7):
@@ -75,8 +75,9 @@ def test_code_sources_decode_every_code():
         assert sum(value << bit for bit, value in bits.items()) == code
 
 
-def test_input_param_drops_below_threshold():
-    assert trim.input_param("vinp", 0.5175) == ".param vinp={quiet > 0.5 ? 0.2 : 0.5175}"
+def test_circuit_controls_for_a_level_run():
+    text = trim.circuit(code=105, cal=0, wake=0)
+    assert ".param code=105 cal=0 wake=0" in text
 
 
 def test_search_text():
@@ -85,14 +86,26 @@ def test_search_text():
     assert "stop when time > 4.8e-08" in text
     assert "stop when time > $&trim_end" in text
     assert "let trim_trial = 64" in text
-    assert text.count("reset") == 1
+    assert "reset" not in text and "alterparam" not in text
     for bit in range(7):
-        assert f"alter vc{bit} dc = $&trim_level" in text
+        assert f"  alter vc{bit} dc = $&trim_level" in text
+        assert f"\nalter vc{bit} dc = $&trim_level" in text[text.index("* apply the code"):]
     assert "let trim_bit = 64" in text
-    assert text.index("alterparam quiet = 1") < text.index("while trim_bit >= 1")
-    tail = text[text.index("* release the loops"):]
-    for line in ("alterparam code = $&trim_code", "alterparam cal = 0", "alterparam quiet = 0", "alterparam wake = 1"):
-        assert line in tail
+    tail = text[text.index("* apply the code"):]
+    assert "alter vcal dc = 0" in tail
+    assert "resume" not in tail
+
+
+def test_search_goes_on_to_stop():
+    text = trim.search("50p", 300e-9)
+    assert "tran 50p 3e-07 0 50p" in text
+    assert text.rstrip().endswith("resume")
+    assert not trim.search("50p", 300e-9, resume=False).rstrip().endswith("resume")
+
+
+def test_search_stop_before_the_end_fails():
+    with pytest.raises(trim.TrimError, match="must stop after"):
+        trim.search("50p", trim.END)
 
 
 def test_search_reads_between_clock_edges():
@@ -128,8 +141,9 @@ def test_found_code_rejects(log, reason):
 FAKE_DECK = """\
 trim search on a stand-in replica
 .param vddd=1.2 first_slow={first_slow}
-.param code=64 cal=1 quiet=1 wake=0
+.param code=64 cal=1 wake=1
 vddd vddd 0 {{vddd}}
+vcal cal0 0 {{vddd*cal}}
 {sources}
 bcode code 0 v = (v(c00) + 2*v(c10) + 4*v(c20) + 8*v(c30) + 16*v(c40) + 32*v(c50) + 64*v(c60)) / {{vddd}}
 bearly early 0 v = v(code) < {{first_slow - 0.5}} ? {{vddd}} : 0
@@ -160,3 +174,22 @@ def test_search_in_ngspice(tmp_path, first_slow):
     print(f"trim test: replica slow from {first_slow}, search found {trim.found_code(log)}")
     assert trim.found_code(log) == expected
     assert trim.trials(log) == [(trial, trial < first_slow) for trial in trials]
+
+
+def test_search_applies_the_code_and_goes_on(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, and the search needs it")
+    deck = tmp_path / "fake_on.sp"
+    sources = "\n".join(line for line in trim.circuit().splitlines() if re.match(r"vc\d ", line))
+    search = trim.search(stop=200e-9) + "let final = v(code)[length(v(code)) - 1]\nprint final\n"
+    search += "let ended = time[length(time) - 1]\nprint ended\nlet enable = v(cal0)[length(v(cal0)) - 1]\nprint enable\n"
+    deck.write_text(FAKE_DECK.format(first_slow=78, sources=sources, search=search)
+                    .replace("save v(early) v(vddd)", "save v(early) v(vddd) v(code) v(cal0)"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                            timeout=120, check=False)
+    log = result.stdout
+    assert result.returncode == 0, log + result.stderr
+    assert trim.found_code(log) == 78
+    assert float(re.search(r"^final = (\S+)", log, re.M).group(1)) == pytest.approx(78, abs=1e-6)
+    assert float(re.search(r"^ended = (\S+)", log, re.M).group(1)) == pytest.approx(200e-9, rel=1e-3)
+    assert float(re.search(r"^enable = (\S+)", log, re.M).group(1)) == pytest.approx(0, abs=1e-9)

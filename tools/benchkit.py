@@ -42,28 +42,71 @@ def include(*names):
     return "\n".join(f".include {os.path.join(ROOT, 'benches', 'include', name + '.spice')}" for name in names)
 
 
-def run(deck_text, folder, stem):
-    """Write and run one deck in batch mode; return the log text and the run time in seconds."""
+def _start(deck_text, folder, stem, may_fail=()):
+    os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, stem + ".sp")
     log = os.path.join(folder, stem + ".log")
     with open(deck, "w", encoding="ascii") as handle:
         handle.write(deck_text)
     print(f"benchkit: running {stem}", flush=True)
-    start = time.monotonic()
-    with open(log, "w", encoding="ascii", errors="replace") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, check=False)
+    handle = open(log, "w", encoding="ascii", errors="replace")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    return process, handle, log, stem, time.monotonic(), tuple(may_fail)
+
+
+def _expected(line, may_fail):
+    """A failed measure that the deck expects, such as a search that ends on a missing edge."""
+    words = line.split()
+    return len(words) > 2 and words[:2] == ["Error:", "measure"] and words[2] in may_fail
+
+
+def _finish(started):
+    process, handle, log, stem, start, may_fail = started
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    handle.close()
     elapsed = time.monotonic() - start
-    with open(log, encoding="ascii", errors="replace") as handle:
-        text = handle.read()
+    with open(log, encoding="ascii", errors="replace") as stream:
+        text = stream.read()
     fatal = [line for line in text.splitlines()
-             if line.startswith(("Error", "ERROR")) or "simulation(s) aborted" in line
-             or "could not be simulated" in line]
-    if result.returncode != 0 or fatal:
-        tail = fatal[0] if fatal else f"exit code {result.returncode}"
+             if (line.startswith(("Error", "ERROR")) and not _expected(line, may_fail))
+             or "simulation(s) aborted" in line or "could not be simulated" in line]
+    if process.returncode != 0 or fatal:
+        tail = fatal[0] if fatal else f"exit code {process.returncode}"
         raise SystemExit(f"benchkit: {stem} failed: {tail} (see {log})")
     print(f"benchkit: {stem} done in {elapsed:.0f} s", flush=True)
+    print(cpu_line(stem, usage.ru_utime + usage.ru_stime), flush=True)
     return text, elapsed
+
+
+def cpu_line(stem, seconds):
+    """The line that the CPU table reads for one ngspice run."""
+    return f"ngspice cpu: {stem} {seconds:.1f} s"
+
+
+def run(deck_text, folder, stem, may_fail=()):
+    """Write and run one deck in batch mode; return the log text and the run time in seconds.
+
+    A failed measure named in may_fail does not fail the run.
+    """
+    return _finish(_start(deck_text, folder, stem, may_fail))
+
+
+def run_all(jobs):
+    """Run decks side by side, each (deck text, folder, stem[, may_fail]); return their (log text, run time) in order.
+
+    Every run is waited for before a failed one stops the bench, so that none is left running.
+    """
+    started = [_start(*job) for job in jobs]
+    results, failure = [], None
+    for one in started:
+        try:
+            results.append(_finish(one))
+        except SystemExit as error:
+            failure = failure or error
+    if failure:
+        raise failure
+    return results
 
 
 def crossing_control(node, label, level, rising=True):

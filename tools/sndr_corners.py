@@ -45,7 +45,7 @@ def figures(path):
     return {match.group(1): float(match.group(2)) for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M)}
 
 
-def document(results, samples, elapsed):
+def document(results, samples, elapsed, revision):
     lines = [
         "# Transistor SNDR at every corner",
         "",
@@ -53,9 +53,16 @@ def document(results, samples, elapsed):
         "",
         f"Both loops, their bias and the replica run on the transistor schematic (junction areas and estimated "
         f"wire loads, no layout) at the starving code that a trim search of the replica finds in the same run. "
-        f"A -6 dBFS tone near 2 MHz drives VINP and VINN in antiphase, and {samples} codes are taken from the "
-        f"15 taps of each line at the clock edges after 64 ns of settling. The spectrum uses a 4-term "
-        f"Blackman-Harris window and a 10 MHz band. The specification's SNDR row is {LIMIT_DB:.0f} dB.",
+        f"A -6 dBFS tone near 2 MHz drives VINP and VINN in antiphase from the release on, so the loops convert "
+        f"it through the trim search, and {samples} codes are taken from the 15 taps of each line at the clock "
+        f"edges from 16 ns after the found code is applied. The spectrum uses a 4-term Blackman-Harris window "
+        f"and a 10 MHz band. The specification's SNDR row is {LIMIT_DB:.0f} dB.",
+        "",
+        "The record runs with a 50 ps largest step, as the CI row `sndr_transistor_typical` does. That step is "
+        "not converged: an earlier 2048-sample record at tt read 48.6 dB with 50 ps and 52.9 dB with 20 ps on "
+        "the same tone, so these figures may lie several dB below the circuit's own.",
+        "",
+        f"Made at {revision}.",
         "",
         "| corner | " + " | ".join(title for _, title, _ in COLUMNS) + " | against 47 dB |",
         "|---" * (len(COLUMNS) + 2) + "|",
@@ -75,6 +82,15 @@ def document(results, samples, elapsed):
         "",
     ]
     return "\n".join(lines)
+
+
+def revision():
+    """The commit the run was made at, and whether the tree held changes beside it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                            check=False).stdout.strip() or "an unknown commit"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=False).stdout.strip()
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
 def main(argv=None):
@@ -115,7 +131,7 @@ def main(argv=None):
                                                       for name, _, _ in COLUMNS), flush=True)
 
     with open(args.output, "w", encoding="ascii") as handle:
-        handle.write(document(results, args.samples, elapsed))
+        handle.write(document(results, args.samples, elapsed, revision()))
     print(f"sndr_corners: wrote {os.path.relpath(args.output, ROOT)}", flush=True)
     if missing:
         print(f"sndr_corners: no figures from {', '.join(missing)}", file=sys.stderr)

@@ -21,8 +21,8 @@ TRIAL = HOLD_CYCLES * PERIOD
 # ended 35 codes low.
 SETTLE = 32e-9
 
-# Inputs below VTHR keep both loops idle, so only the replica line toggles.
-QUIET_INPUT = 0.2
+# The last trial is read here, and the found code is applied at once.
+END = SETTLE + BITS * TRIAL
 
 CODE_PATTERN = re.compile(r"^trim_code = (\S+)\s*$", re.MULTILINE)
 
@@ -48,11 +48,13 @@ def sar_code(read_early):
     return code, trials
 
 
-def circuit(inp="vinp", inn="vinn"):
+def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1):
     """Sources and the loops level for a trim search followed by a measurement.
 
     The deck includes the stimulus, which gives vdda, vddd, ibias, vthr and the clock on node clk.
-    It sets .param code, cal, quiet and wake through this text; inp and inn are the loop inputs.
+    inp and inn are the loop inputs, which the loops convert from the release on, through the
+    search too. code, cal and wake set the starting code, the replica's enable and whether
+    power-down is released at 2 ns (1) or the loops are active from the operating point (0).
     """
     bits = "\n".join(
         f"vc{bit} c{bit}0 0 {{vddd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n"
@@ -61,11 +63,10 @@ def circuit(inp="vinp", inn="vinn"):
     taps_n = " ".join(f"on{tap}" for tap in range(1, 16))
     loads = "\n".join(f"Xtl{side}{tap} o{side}{tap} vddd 0 tapload" for side in "pn" for tap in range(1, 16))
     return f"""\
-* trim controls, changed by alterparam between runs
-.param code={MIDSCALE} cal=1 quiet=1 wake=0
+* trim controls
+.param code={code} cal={cal} wake={wake}
 
-* power-down released at 2 ns when wake = 1, otherwise active from the operating point (the trim
-* search runs with wake = 1)
+* power-down released at 2 ns when wake = 1, otherwise active from the operating point
 vpd pd0 0 pwl(0 {{vddd*wake}} 2n {{vddd*wake}} 2.05n 0)
 rpd pd0 pd 50
 
@@ -91,31 +92,32 @@ Xloops {inp} {inn} vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4
 """
 
 
-def input_param(name, value):
-    """A .param for a DC input that drops below VTHR while the search runs."""
-    return f".param {name}={{quiet > 0.5 ? {QUIET_INPUT} : {value}}}"
+def search(step="50p", stop=None, resume=True):
+    """Control lines of the 7-step search, which leave the found code applied and the replica's clock off.
 
-
-def search(step="50p"):
-    """Control lines of the 7-step search; they leave code set, cal low, quiet off and wake on.
-
-    The caller resets and runs its measurement next. v(early) and v(vddd) must be saved.
+    The loops convert the bench's input through the search, as they do while the SAR runs, because
+    both lines' edges move the shared starving bias. With stop (seconds, after END) the transient
+    resumes at the found code up to stop, or stays paused for the caller's own stops with resume
+    False; without stop, the run ends at the last trial. v(early) and v(vddd) must be saved, and
+    $trim_supply holds VDDD afterwards.
     """
-    stop = SETTLE + BITS * TRIAL + 0.2e-9
-    bits = "\n".join(
+    if stop is not None and not stop > END + 1e-9:
+        raise TrimError(f"a transient that goes on after the search must stop after {END + 1e-9:.4g} s")
+    go_on = "resume\n" if stop is not None and resume else ""
+    stop = END + 0.2e-9 if stop is None else stop
+    trial_bits = "\n".join(
         f"  let trim_level = $trim_supply*(floor(trim_trial/{1 << bit})-2*floor(trim_trial/{2 << bit}))\n"
         f"  alter vc{bit} dc = $&trim_level" for bit in range(BITS))
+    code_bits = "\n".join(
+        f"let trim_level = $trim_supply*(floor(trim_code/{1 << bit})-2*floor(trim_code/{2 << bit}))\n"
+        f"alter vc{bit} dc = $&trim_level" for bit in range(BITS))
     return f"""\
 * trim search
 * The operating point is taken in power-down, which has one solution; an operating point of the
 * active loops failed to converge on a mismatch sample. Power-down is released at 2 ns, and the
-* trials run back to back in one transient, as the SAR's do. The transient stops at the end of each trial, reads the replica and sets the
-* next code by alter, so the netlist is parsed once and solved for an operating point once.
-alterparam quiet = 1
-alterparam cal = 1
-alterparam wake = 1
-alterparam code = {MIDSCALE}
-reset
+* trials run back to back in one transient, as the SAR's do. The transient stops at the end of
+* each trial, reads the replica and sets the next code by alter, so the netlist is parsed once and
+* solved for an operating point once.
 let trim_decided = 0
 let trim_bit = {MIDSCALE}
 let trim_trial = {MIDSCALE}
@@ -125,7 +127,7 @@ op
 let trim_rail = v(vddd)
 set trim_supply = "$&trim_rail"
 stop when time > {SETTLE + TRIAL:.4g}
-tran {step} {stop:.4g} 0 {step}
+tran {step} {stop:.6g} 0 {step}
 while trim_bit >= 1
   let trim_early = v(early)[length(v(early)) - 1]
   if trim_early > 0.5 * $trim_supply
@@ -137,7 +139,7 @@ while trim_bit >= 1
   let trim_bit = floor(trim_bit / 2)
   if trim_bit >= 1
     let trim_trial = trim_decided + trim_bit
-{bits}
+{trial_bits}
     let trim_end = trim_end + {TRIAL:.4g}
     delete all
     stop when time > $&trim_end
@@ -155,12 +157,10 @@ end
 echo "trim_code = $&trim_code"
 rusage everything
 
-* release the loops at the found code
-alterparam code = $&trim_code
-alterparam cal = 0
-alterparam quiet = 0
-alterparam wake = 1
-"""
+* apply the code and stop the replica's clock, as the SAR does when it ends
+{code_bits}
+alter vcal dc = 0
+{go_on}"""
 
 
 def found_code(log_text):

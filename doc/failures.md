@@ -145,3 +145,8 @@ With a 100 ps largest step the conversion bench stopped at ff_hot on a time step
 
 ## DC levels counted the loops' start-up as refires
 With the five levels in one transient and the first window 66 ns after release, dc_levels counted 10 to 13 refires at its first level at every corner: X starts at the input and the loops fired back to back until 73, 75 and 97 ns after release at ff_hot, tt and ss_cold. Zero now comes first and the first window opens 114 ns after release; the transistor SNDR record likewise starts 114 ns after release. A crossing label named clk also hid the node v(clk) from the next measure, so the clock crossings are now labelled clock_rise.
+
+## DC levels in one transient were not the specification's runs
+dc_levels ran its five levels in one transient, each later level measured over 100 cycles from 15 cycles after a 1 ns step, so the linearity rows were judged on shorter windows that began in the previous level's state. Each level is now a run of its own at the code that one trim search of the same corner finds with both loops converting zero input. A level run starts active from its operating point with X preset 5 mV below VTHR, settles for 32 cycles and is measured over the next 200, with duty over whole pulses. The five runs go side by side in the command, one folder each.
+
+The dc_levels run at tt (trim search code 105) shows that 32 cycles are enough. On each side that fires at least three times in cycles 16 to 32, the whole-pulse duty there lies within 0.2 % of the window's (48.77 against 48.59 % at 90 % of full scale, 37.73 against 37.67 % at 45 %, 26.49 against 26.54 % at zero). The side at 4.4 % duty fires once in 45 cycles and has no whole pulse in that span, so the two halves of the window stand in for it: 4.438 and 4.436 %. The first pulse of every level rose 1.5 to 12.2 ns after the start.
