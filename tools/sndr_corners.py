@@ -85,10 +85,11 @@ def document(results, samples, elapsed, revision):
 
 
 def revision():
-    """The commit the run was made at, and whether the tree held changes beside it."""
+    """The commit the run was made at, and whether the files that the record depends on held changes beside it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                             check=False).stdout.strip() or "an unknown commit"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches/sndr_tran.py",
+                              "benches/include", "tools", "signoff"], cwd=ROOT,
                              capture_output=True, text=True, check=False).stdout.strip()
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
