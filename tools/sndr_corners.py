@@ -108,7 +108,8 @@ def main(argv=None):
     with open(config, "w", encoding="ascii") as handle:
         handle.write(config_text(args.samples, args.minutes))
 
-    # run the corners side by side
+    # run the corners side by side, naming the commit they start from
+    made_at = revision()
     out = os.path.join(folder, "run")
     command = ["signoff", "sim", os.path.relpath(config, ROOT), "sndr_corners", "--corner", ",".join(CORNERS),
                "-j", str(len(CORNERS)), "--out", os.path.relpath(out, ROOT)]
@@ -132,7 +133,7 @@ def main(argv=None):
                                                       for name, _, _ in COLUMNS), flush=True)
 
     with open(args.output, "w", encoding="ascii") as handle:
-        handle.write(document(results, args.samples, elapsed, revision()))
+        handle.write(document(results, args.samples, elapsed, made_at))
     print(f"sndr_corners: wrote {os.path.relpath(args.output, ROOT)}", flush=True)
     if missing:
         print(f"sndr_corners: no figures from {', '.join(missing)}", file=sys.stderr)
