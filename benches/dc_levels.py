@@ -17,11 +17,16 @@ PERIOD = 2e-9
 SETTLE_CYCLES = 32
 WINDOW_CYCLES = 200
 
-# Each level starts with the loops active at the trimmed code and X a little below VTHR, where a
-# settled loop sits between pulses, so no wake-up burst precedes its 32 settling cycles.
-X_PRESET = 0.295
-# Clock rising edges fall near 1, 3, 5 ns, and the window ends on the 233rd.
-STOP = trim.FIRST_EDGE + (SETTLE_CYCLES + WINDOW_CYCLES) * PERIOD + 1e-9
+# Each level is released from power-down at the trimmed code with both inputs 10 mV below VTHR, so
+# the loops stay idle and X waits there while the bias wakes up. The comparator tail line takes
+# about 140 ns to settle at ss_cold, and an operating point of the active loops does not converge
+# there. The inputs then step to the level, and X starts from just below VTHR, so no wake-up burst
+# precedes the 32 settling cycles.
+QUIET_INPUT = 0.29
+LEVEL_STEP = 130e-9
+STEP_RAMP = 1e-9
+# Clock rising edges fall near 1, 3, 5 ns; the window ends on the 200th edge after the settling.
+STOP = LEVEL_STEP + STEP_RAMP + (SETTLE_CYCLES + WINDOW_CYCLES + 1) * PERIOD + 1e-9
 
 # A 50 ps largest step. At a fixed code the line delays run 1.3 % longer than at 20 ps (tt); at
 # 100 ps they ran 2.9 % longer, and single widths scattered by 1.5 %.
@@ -37,13 +42,17 @@ def level_inputs(percent):
     return COMMON_MODE + swing, COMMON_MODE - swing
 
 
-def sources(vinp, vinn):
-    return "\n".join([
-        f"vlevp inp0 0 {vinp:.6f}",
-        "rlevp inp0 inp 50",
-        f"vlevn inn0 0 {vinn:.6f}",
-        "rlevn inn0 inn 50",
-    ])
+def sources(vinp, vinn, quiet_until=None):
+    """Both input sources through 50 ohm, held at QUIET_INPUT until quiet_until if it is given."""
+    lines = []
+    for side, level in (("p", vinp), ("n", vinn)):
+        if quiet_until is None:
+            lines.append(f"vlev{side} in{side}0 0 {level:.6f}")
+        else:
+            lines.append(f"vlev{side} in{side}0 0 pwl(0 {QUIET_INPUT} {quiet_until:.6g} {QUIET_INPUT} "
+                         f"{quiet_until + STEP_RAMP:.6g} {level:.6f})")
+        lines.append(f"rlev{side} in{side}0 in{side} 50")
+    return "\n".join(lines)
 
 
 def header(env, title, **controls):
@@ -73,14 +82,12 @@ def trim_deck(env, step=STEP):
 
 
 def level_deck(env, percent, code, step=STEP):
-    """One level: active from the operating point at the found code, 32 cycles settling and 200 measured."""
+    """One level: released quiet at the found code, then the level with 32 cycles settling and 200 measured."""
     pulse_level = 0.5 * float(env["SIGNOFF_VDD"])
     clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
     vinp, vinn = level_inputs(percent)
-    return "\n".join(header(env, f"dc_levels: {level_name(percent)} at code {code}", code=code, cal=0, wake=0) + [
-        sources(vinp, vinn),
-        "* X starts below VTHR with both comparators low",
-        f".ic v(xp)={X_PRESET} v(xn)={X_PRESET}",
+    return "\n".join(header(env, f"dc_levels: {level_name(percent)} at code {code}", code=code, cal=0, wake=1) + [
+        sources(vinp, vinn, LEVEL_STEP),
         ".control",
         "set num_threads=1",
         "set numdgt=10",
@@ -99,9 +106,10 @@ def level_deck(env, percent, code, step=STEP):
 
 def level_figures(log_text):
     """Window edges and both sides' figures of one level run, from the crossings that ngspice measured."""
-    clock = benchkit.crossing_list(log_text, "clock_rise")
+    clock = [edge for edge in benchkit.crossing_list(log_text, "clock_rise") if edge > LEVEL_STEP + STEP_RAMP]
     if len(clock) < SETTLE_CYCLES + WINDOW_CYCLES + 1:
-        raise measure.MeasureError(f"{len(clock)} clock edges, and the run needs {SETTLE_CYCLES + WINDOW_CYCLES + 1}")
+        raise measure.MeasureError(f"{len(clock)} clock edges after the step to the level, and the run needs "
+                                   f"{SETTLE_CYCLES + WINDOW_CYCLES + 1}")
     t0 = clock[SETTLE_CYCLES]
     t1 = clock[SETTLE_CYCLES + WINDOW_CYCLES]
     period = measure.clock_period(clock, t0, t1)
@@ -150,9 +158,6 @@ def main(argv=None):
     for percent, (log, seconds) in zip(levels, results):
         name = level_name(percent)
         vinp, vinn = level_inputs(percent)
-        if "Transient op" in log or "gmin stepping failed" in log:
-            raise SystemExit(f"dc_levels: {name}: the operating point did not converge, so the run did not "
-                             "start from the preset state")
         try:
             (t0, t1), (p, n) = level_figures(log)
         except measure.MeasureError as error:
@@ -162,6 +167,7 @@ def main(argv=None):
         refires += p.refires + n.refires
         print(f"vinp_{name}_v = {vinp:.4f}")
         print(f"vinn_{name}_v = {vinn:.4f}")
+        print(f"level_step_{name}_ns = {(LEVEL_STEP + STEP_RAMP) * 1e9:.0f}")
         print(f"settle_cycles_{name} = {SETTLE_CYCLES}")
         print(f"window_cycles_{name} = {WINDOW_CYCLES}")
         print(f"window_start_{name}_ns = {t0 * 1e9:.3f}")

@@ -24,23 +24,23 @@ def crossing_log(label, times):
     return "".join(f"{label} = {time:.6e}\n" for time in times) + f"{label}_count = {len(times)}\n"
 
 
-def level_log(clock_edges=240, p_period=8, n_period=4, width=2.1):
+def level_log(clock_edges=300, p_period=8, n_period=4, width=2.1):
     """Clock edges at 1, 3, 5 ns; P pulses every p_period ns and N every n_period ns, width ns wide."""
     clock = [(1 + 2 * k) * NS for k in range(clock_edges)]
     text = crossing_log("clock_rise", clock)
     for side, period in (("p", p_period), ("n", n_period)):
-        rises = [(0.5 + period * k) * NS for k in range(int(470 / period))]
+        rises = [(0.5 + period * k) * NS for k in range(int(600 / period))]
         text += crossing_log(f"{side}_rise", rises) + crossing_log(f"{side}_fall", [rise + width * NS for rise in rises])
     return text
 
 
-def test_level_window_is_32_plus_200_cycles():
+def test_level_window_is_32_plus_200_cycles_after_the_step():
     (t0, t1), (p, n) = dc_levels.level_figures(level_log())
-    assert t0 == pytest.approx(65 * NS)
-    assert t1 == pytest.approx(465 * NS)
+    assert t0 == pytest.approx(197 * NS)
+    assert t1 == pytest.approx(597 * NS)
     assert p.duty_pct == pytest.approx(100 * 2.1 / 8)
     assert n.duty_pct == pytest.approx(100 * 2.1 / 4)
-    assert p.pulses == 48 and n.pulses == 99
+    assert p.pulses == 49 and n.pulses == 99
 
 
 def test_level_sides_are_not_swapped():
@@ -49,23 +49,23 @@ def test_level_sides_are_not_swapped():
 
 
 def test_level_run_too_short_fails():
-    with pytest.raises(dc_levels.measure.MeasureError, match="232"):
-        dc_levels.level_figures(level_log(clock_edges=232))
+    with pytest.raises(dc_levels.measure.MeasureError, match="232 clock edges after the step"):
+        dc_levels.level_figures(level_log(clock_edges=298))
 
 
 def test_level_garbled_log_fails():
-    text = level_log().replace("p_fall_count = 58", "p_fall_count = 57")
+    text = level_log().replace("p_fall_count = 75", "p_fall_count = 74")
     with pytest.raises(SystemExit):
         dc_levels.level_figures(text)
 
 
-def test_level_deck_starts_active_at_the_code():
+def test_level_deck_wakes_quiet_then_steps_to_the_level():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}
     text = dc_levels.level_deck(env, -90, 77)
-    assert ".param code=77 cal=0 wake=0" in text
-    assert ".ic v(xp)=0.295 v(xn)=0.295" in text
-    assert "vlevp inp0 0 0.315000" in text and "vlevn inn0 0 0.585000" in text
-    assert "tran 50p 4.66e-07 0 50p" in text
+    assert ".param code=77 cal=0 wake=1" in text
+    assert "vlevp inp0 0 pwl(0 0.29 1.3e-07 0.29 1.31e-07 0.315000)" in text
+    assert "vlevn inn0 0 pwl(0 0.29 1.3e-07 0.29 1.31e-07 0.585000)" in text
+    assert "tran 50p 5.98e-07 0 50p" in text
 
 
 def test_tie_is_zero_on_equal_codes():

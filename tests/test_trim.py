@@ -52,10 +52,11 @@ def test_sar_inverted_sense_is_caught():
 
 def test_circuit_text():
     text = trim.circuit(inp="ap", inn="an")
-    assert re.search(r"^Xloops ap an vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4 code5 code6$",
+    assert re.search(r"^Xloops ap an vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code4 code5 code6$",
                      text, re.M)
-    assert "+ xp xn pulsep pulsen vddd vdda 0 loops" in text
-    assert len(re.findall(r"^Xtl[pn]\d+ o[pn]\d+ vddd 0 tapload$", text, re.M)) == 30
+    assert "+ xp xn pulsep pulsen vddd_sw vdda 0 loops" in text
+    assert re.search(r"^Xpower pd clk clk_g rst_n( 0){6} .* vddd vddd_sw 0 power$", text, re.M)
+    assert re.search(r"^\.include \S+/benches/include/sampler_loads\.spice$", text, re.M)
     assert ".param code=64 cal=1 wake=1" in text
     assert "vpd pd0 0 pwl(0 {vddd*wake} 2n {vddd*wake} 2.05n 0)" in text
     assert "vcal cal0 0 {vddd*cal}" in text
@@ -114,7 +115,6 @@ def test_search_reads_between_clock_edges():
         read = trim.SETTLE + step * trim.TRIAL
         phase = ((read - trim.FIRST_EDGE) / trim.PERIOD) % 1.0
         assert phase == pytest.approx(0.5)
-    assert "XGclkr clkr clk cal_en vddd 0 sg13g2_and2_1" in trim.circuit()
 
 
 # reading the result

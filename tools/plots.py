@@ -55,7 +55,7 @@ def transfer():
 
 def wakeup():
     """Wake-up at +50 % of full scale: PD, DVALID and both pulses, at tt."""
-    waves = measure.read_waves(os.path.join(RUN, "wakeup", "tt", "wakeup.txt"))
+    waves = measure.read_waves(os.path.join(RUN, "wakeup", "tt", "wakeup", "wakeup.txt"))
     t = waves["time"] * 1e9
     fig, axes = plt.subplots(4, 1, figsize=(7, 5), sharex=True)
     for axis, name, label in zip(axes, ["v(pd)", "v(dvalid)", "v(pulsep)", "v(pulsen)"],
@@ -85,7 +85,7 @@ def loop():
     for axis in axes:
         axis.grid(True)
     axes[-1].set_xlabel("time (ns)")
-    fig.suptitle("loop P at +90 % of full scale after the calibration, tt sample 1, transistor schematic", fontsize=10)
+    fig.suptitle("loop P at +90 % of full scale after the trim search, tt sample 1, transistor schematic", fontsize=10)
     fig.text(0.01, 0.005, STAMP, fontsize=6)
     fig.savefig(os.path.join(OUT, "loop.png"), dpi=80)
 

@@ -10,7 +10,8 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-CELLS = ["frontend", "comparator", "delayline", "monostable", "sink", "bias", "replica", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_and2_1"]
+CELLS = ["frontend", "comparator", "delayline", "monostable", "sink", "bias", "replica", "power", "sg13g2_inv_2", "sg13g2_inv_4",
+         "sg13g2_and2_1", "sg13g2_dfrbpq_1"]
 LIMIT_DB = 47.0
 COLUMNS = [
     ("sndr_db", "SNDR (dB)", "{:.1f}"),

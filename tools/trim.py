@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Replica trim search inside one ngspice run
 
+import os
 import re
 
 BITS = 7
@@ -23,6 +24,9 @@ SETTLE = 32e-9
 
 # The last trial is read here, and the found code is applied at once.
 END = SETTLE + BITS * TRIAL
+
+SAMPLER_LOADS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "include",
+                             "sampler_loads.spice")
 
 CODE_PATTERN = re.compile(r"^trim_code = (\S+)\s*$", re.MULTILINE)
 
@@ -61,7 +65,6 @@ def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1):
         f"rc{bit} c{bit}0 code{bit} 1k" for bit in range(BITS))
     taps_p = " ".join(f"op{tap}" for tap in range(1, 16))
     taps_n = " ".join(f"on{tap}" for tap in range(1, 16))
-    loads = "\n".join(f"Xtl{side}{tap} o{side}{tap} vddd 0 tapload" for side in "pn" for tap in range(1, 16))
     return f"""\
 * trim controls
 .param code={code} cal={cal} wake={wake}
@@ -75,18 +78,17 @@ vcal cal0 0 {{vddd*cal}}
 rcal cal0 cal_en 1k
 {bits}
 
-* replica clock, gated with cal so that the measurement does not pay for its edges
-XGclkr clkr clk cal_en vddd 0 sg13g2_and2_1
-
-* both loops, bias and replica; the replica runs from VDDD
-Xloops {inp} {inn} vthr ibias pd clkr cal_en early code0 code1 code2 code3 code4 code5 code6
+* both loops, bias and replica, with the replica on VDDD_SW behind the power block's header
+* The header drops 18 mV at ss_cold under the logic's load, and the SAR ended 4 codes higher
+* than a search with the replica on VDDD.
+Xloops {inp} {inn} vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code4 code5 code6
 + {taps_p}
 + {taps_n}
-+ xp xn pulsep pulsen vddd vdda 0 loops
++ xp xn pulsep pulsen vddd_sw vdda 0 loops
+Xpower pd clk clk_g rst_n 0 0 0 0 0 0 dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw 0 power
 
-* Each tap carries the load of its sampler (the replica's tap load: D input and tap wire), because
-* the bench samples the taps ideally.
-{loads}
+* the samplers' loads on the taps and VDDD_SW, the logic's load included
+.include {SAMPLER_LOADS}
 
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 """
