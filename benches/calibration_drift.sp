@@ -7,24 +7,59 @@ Pulse width at the end of the calibration and 1 us later
 .include cells/power.spice
 .include benches/include/logic_cosim.spice
 
-.param tmeas=150n tlate=1160n cycles=92 restart=1140n recycles=30
-
-* The clock stops from 185 to 1140 ns. Nothing in the bias is clocked, and a running clock would
-* cost five times the simulation time of the calibration.
+* The clock stops for good after the calibration, so both windows see the samplers unclocked.
+.param tmeas=150n tlate=1160n cycles=75 pulses=4
+.csparam tmeas={tmeas} tlate={tlate} pulses={pulses}
 .include benches/include/calibration_run.spice
 
 .control
 set num_threads=1
-* With the logic's XSPICE devices ngspice lowers trtol from 7 to 1, which doubled the time
-* points. Here trtol is 3 with a 100 ps largest step: with trtol 7 at 100 ps single widths scattered
-* by 1.5 % (and this row read 1.7 % at tt), while trtol 3 at 100 ps gave the widths of trtol 7 at
-* 50 ps in a loop deck, and the long idle stretch still runs at 100 ps.
-set xtrtol=3
 save v(vddd) v(cal_en) v(pulsep) v(pulsen)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 20p 1182n 0 100p
+
+* The widths need a 20 ps step limit and trtol 1. At 100 ps and trtol 3 single widths read 1.7 to
+* 2.6 % long, and the error changed from pulse to pulse, so the drift moved by 0.3 % with the order
+* of the elements. Nothing switches in the idle stretch, so there the limit is released and
+* truncation error alone sets the step. The tran line gives no largest step, so the limit is the
+* 20 ps tran step, or a fiftieth of the run under nostepsizelimit. ngspice reads that variable and
+* xtrtol again at each resume. The calibration keeps the 20 ps limit, because the minimum step
+* grows with the limit and without it the run stopped on a step too small within its first 40 ns.
+let window = 8n*pulses + 1n
+let early_start = tmeas + 5n
+let early_stop = early_start + window
+let late_start = tlate + 5n
+let late_stop = late_start + window
+
+* run the calibration
+set xtrtol=3
+stop when time > $&early_start
+tran 20p $&late_stop
+rusage time
+
+* run the early window
+delete all
+set xtrtol=1
+stop when time > $&early_stop
+resume
+rusage time
+
+* run the idle stretch
+delete all
+set nostepsizelimit
+set xtrtol=3
+stop when time > $&late_start
+resume
+rusage time
+
+* run the late window
+delete all
+unset nostepsizelimit
+set xtrtol=1
+resume
+rusage time
+
 let finished = 0
-let finished = time[length(time)-1] ge 1181.9n
+let finished = time[length(time)-1] ge late_stop*0.9999
 if finished eq 0
   echo "calibration transient stopped early"
   quit 1
@@ -35,27 +70,31 @@ let half = v(vddd)[0]/2
 * check that the calibration ended before the widths are taken
 meas tran cal_end when v(cal_en)=$&half fall=1
 let ended = 0
-let ended = cal_end lt 150n
+let ended = cal_end lt tmeas
 if ended eq 0
-  echo "the calibration is still running at 150 ns"
+  echo "the calibration is still running at tmeas"
   quit 1
 end
 
-* pulse widths at the end of the calibration and 1 us later, one of each edge direction
+* average the widths of each window, as many of each edge direction
 foreach side p n
-  meas tran first_$side trig v(pulse$side) val=$&half rise=1 td=150n targ v(pulse$side) val=$&half fall=1 td=150n
-  meas tran second_$side trig v(pulse$side) val=$&half rise=2 td=150n targ v(pulse$side) val=$&half fall=2 td=150n
-  meas tran third_$side trig v(pulse$side) val=$&half rise=1 td=1160n targ v(pulse$side) val=$&half fall=1 td=1160n
-  meas tran fourth_$side trig v(pulse$side) val=$&half rise=2 td=1160n targ v(pulse$side) val=$&half fall=2 td=1160n
-  let early_$side = (first_$side + second_$side)/2/ts
-  let late_$side = (third_$side + fourth_$side)/2/ts
+  let end_$side = 0
+  let late_$side = 0
+  let pulse = 1
+  while pulse le pulses
+    meas tran width_end_$side$&pulse trig v(pulse$side) val=$&half rise=$&pulse td=$&tmeas targ v(pulse$side) val=$&half fall=$&pulse td=$&tmeas
+    meas tran width_late_$side$&pulse trig v(pulse$side) val=$&half rise=$&pulse td=$&tlate targ v(pulse$side) val=$&half fall=$&pulse td=$&tlate
+    let end_$side = end_$side + width_end_$side$&pulse/pulses
+    let late_$side = late_$side + width_late_$side$&pulse/pulses
+    let pulse = pulse + 1
+  end
 end
-let tp_ratio_p_end = early_p
-let tp_ratio_n_end = early_n
-let tp_ratio_p_late = late_p
-let tp_ratio_n_late = late_n
-let tp_drift_p_pct = (late_p/early_p - 1)*100
-let tp_drift_n_pct = (late_n/early_n - 1)*100
+let tp_ratio_p_end = end_p/ts
+let tp_ratio_n_end = end_n/ts
+let tp_ratio_p_late = late_p/ts
+let tp_ratio_n_late = late_n/ts
+let tp_drift_p_pct = (late_p/end_p - 1)*100
+let tp_drift_n_pct = (late_n/end_n - 1)*100
 let tp_drift_pct = (abs(tp_drift_p_pct) + abs(tp_drift_n_pct) + abs(abs(tp_drift_p_pct) - abs(tp_drift_n_pct)))/2
 
 * read the frozen code
@@ -74,6 +113,7 @@ print tp_ratio_n_late
 print tp_drift_p_pct
 print tp_drift_n_pct
 print tp_drift_pct
-rusage time
+rusage everything
+shell python3 $ROOT/tools/run_cpu.py calibration_drift
 .endc
 .end

@@ -17,13 +17,13 @@ PERIOD = 2e-9
 SETTLE_CYCLES = 32
 WINDOW_CYCLES = 200
 
-# Each level is released from power-down at the trimmed code with both inputs 10 mV below VTHR, so
-# the loops stay idle and X waits there while the bias wakes up. The comparator tail line takes
-# about 140 ns to settle at ss_cold, and an operating point of the active loops does not converge
-# there. The inputs then step to the level, and X starts from just below VTHR, so no wake-up burst
-# precedes the 32 settling cycles.
+# Each level starts active from its operating point at the trimmed code with both inputs 10 mV below
+# VTHR, so the loops are idle and X sits there with the bias settled, and then the inputs step to
+# the level. X starts from just below VTHR, so no wake-up burst precedes the 32 settling cycles.
+# With X preset and the inputs at the level, the operating point did not converge at ss_cold, and a
+# release from power-down needs about 140 ns there for the comparator tail line.
 QUIET_INPUT = 0.29
-LEVEL_STEP = 130e-9
+LEVEL_STEP = 2e-9
 STEP_RAMP = 1e-9
 # Clock rising edges fall near 1, 3, 5 ns; the window ends on the 200th edge after the settling.
 STOP = LEVEL_STEP + STEP_RAMP + (SETTLE_CYCLES + WINDOW_CYCLES + 1) * PERIOD + 1e-9
@@ -55,22 +55,9 @@ def sources(vinp, vinn, quiet_until=None):
     return "\n".join(lines)
 
 
-def header(env, title, **controls):
-    return [
-        title,
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        benchkit.levels("loop", "loops"),
-        trim.circuit(inp="inp", inn="inn", **controls),
-        "* the stimulus's own input pins are left unconnected; inp and inn carry the level",
-        f".param vinp={COMMON_MODE} vinn={COMMON_MODE}",
-        benchkit.include("stimulus"),
-    ]
-
-
 def trim_deck(env, step=STEP):
     """The trim search with both loops converting zero input, as after a wake-up."""
-    return "\n".join(header(env, "dc_levels: trim search at zero input") + [
+    return "\n".join(trim.head(env, "dc_levels: trim search at zero input") + [
         sources(COMMON_MODE, COMMON_MODE),
         ".control",
         "set num_threads=1",
@@ -82,11 +69,11 @@ def trim_deck(env, step=STEP):
 
 
 def level_deck(env, percent, code, step=STEP):
-    """One level: released quiet at the found code, then the level with 32 cycles settling and 200 measured."""
+    """One level: idle from the operating point at the found code, then the level, 32 cycles settling and 200 measured."""
     pulse_level = 0.5 * float(env["SIGNOFF_VDD"])
     clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
     vinp, vinn = level_inputs(percent)
-    return "\n".join(header(env, f"dc_levels: {level_name(percent)} at code {code}", code=code, cal=0, wake=1) + [
+    return "\n".join(trim.head(env, f"dc_levels: {level_name(percent)} at code {code}", code=code, cal=0, wake=0) + [
         sources(vinp, vinn, LEVEL_STEP),
         ".control",
         "set num_threads=1",
@@ -158,6 +145,9 @@ def main(argv=None):
     for percent, (log, seconds) in zip(levels, results):
         name = level_name(percent)
         vinp, vinn = level_inputs(percent)
+        if "Transient op" in log:
+            raise SystemExit(f"dc_levels: {name}: the operating point did not converge, so the run did not "
+                             "start from the idle loops")
         try:
             (t0, t1), (p, n) = level_figures(log)
         except measure.MeasureError as error:

@@ -19,8 +19,12 @@ STOP = 296e-9
 STEP = "50p"
 
 # figures that the deck measures and prints
-DECK_FIGURES = ["tp_ratio_p", "tp_ratio_n", "pulses_p", "pulses_n", "replica_line_p_pct", "replica_line_n_pct",
-                "calibrated_code", "replica_ts"]
+DECK_FIGURES = {"tp_p_ratio": "tp_ratio_p", "tp_n_ratio": "tp_ratio_n", "tp_p_count": "pulses_p",
+                "tp_n_count": "pulses_n", "replica_line_p_pct": "replica_line_p_pct",
+                "replica_line_n_pct": "replica_line_n_pct", "calibrated_code": "calibrated_code",
+                "replica_ts": "replica_ts"}
+# the width searches end on the first pulse that does not close within the window
+MAY_FAIL = ("tp_p_rise", "tp_p_fall", "tp_n_rise", "tp_n_fall")
 
 
 def post_module():
@@ -32,15 +36,7 @@ def post_module():
 
 
 def deck(env, step=STEP):
-    return "\n".join([
-        "offset: trim search at zero input, then offset, pulse widths and lockout slack",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        benchkit.levels("loop", "loops"),
-        trim.circuit(inp="inp", inn="inn"),
-        "* the stimulus's own input pins are left unconnected; inp and inn carry the bench's input",
-        f".param vinp={COMMON_MODE} vinn={COMMON_MODE}",
-        benchkit.include("stimulus"),
+    return "\n".join(trim.head(env, "offset: trim search at zero input, then offset, pulse widths and lockout slack") + [
         CIRCUIT,
         ".control",
         "set num_threads=1",
@@ -79,6 +75,8 @@ alter vcal dc = 0
 resume
 """
 
+WIDTHS = "\n".join(benchkit.width_control(f"pulse{side}", f"tp_{side}", 150e-9, 190e-9) for side in "pn")
+
 MEASURE = f"""\
 let finished = 0
 let finished = time[length(time)-1] ge {STOP - 0.1e-9:.6g}
@@ -91,36 +89,7 @@ let ts = 2n
 let half = v(vddd)[0]/2
 let halfa = v(vdda)[0]/2
 
-* mean width of the pulses of each side that rise after 150 ns and fall before 190 ns
-foreach side p n
-  let tp_count = 0
-  let tp_sum = 0
-  let tp_more = 1
-  while tp_more > 0.5
-    let tp_index = tp_count + 1
-    let tp_rise = -1
-    meas tran tp_rise when v(pulse$side)=$&halfa rise=$&tp_index td=150n
-    let tp_fall = -1
-    if tp_rise > 0
-      meas tran tp_fall when v(pulse$side)=$&halfa fall=1 td=$&tp_rise
-    end
-    let tp_more = 0
-    if tp_fall > 0
-      if tp_fall < 190n
-        let tp_sum = tp_sum + tp_fall - tp_rise
-        let tp_count = tp_count + 1
-        let tp_more = 1
-      end
-    end
-  end
-  if tp_count < 2
-    echo "fewer than two whole $side pulses from 150 to 190 ns"
-    quit 1
-  end
-  let tp_ratio_$side = tp_sum/tp_count/ts
-  let pulses_$side = tp_count
-end
-
+{WIDTHS}
 * line delays of rising launches after 150 ns, the loop lines against the replica at the same code
 meas tran launch_p when v(xloops.xp.lin)=$&halfa rise=1 td=150n
 meas tran arrival_p when v(op15)=$&halfa rise=1 td=$&launch_p
@@ -143,10 +112,6 @@ foreach bit 0 1 2 3 4 5 6
   let weight = 2*weight
 end
 
-print tp_ratio_p
-print tp_ratio_n
-print pulses_p
-print pulses_n
 print replica_line_p_pct
 print replica_line_n_pct
 print calibrated_code
@@ -164,16 +129,16 @@ def main(argv=None):
           flush=True)
 
     # trim, then the zero-input and +90 % windows in one run
-    log, _ = benchkit.run(deck(env, args.step), folder, "offset")
+    log, _ = benchkit.run(deck(env, args.step), folder, "offset", MAY_FAIL)
     try:
         code = trim.found_code(log)
     except trim.TrimError as error:
         raise SystemExit(f"offset: {error}")
     values = {}
-    for name in DECK_FIGURES:
-        printed = benchkit.printed_values(log, name)
+    for printed_name, name in DECK_FIGURES.items():
+        printed = benchkit.printed_values(log, printed_name)
         if len(printed) != 1:
-            raise SystemExit(f"offset: the log holds {len(printed)} values of {name} instead of one")
+            raise SystemExit(f"offset: the log holds {len(printed)} values of {printed_name} instead of one")
         values[name] = printed[0]
     if values["calibrated_code"] != code:
         raise SystemExit(f"offset: code {values['calibrated_code']:.0f} applied, but the search found {code}")

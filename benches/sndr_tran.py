@@ -41,14 +41,8 @@ def deck(env, cycles, samples, stem, step=STEP):
     stop = RECORD_START + (samples + 2) / RATE
     nodes = ["clk", "pulsep", "pulsen"] + tap_nodes("p") + tap_nodes("n")
     vectors = " ".join(f"v({node})" for node in nodes)
-    return "\n".join([
-        f"sndr_tran: {cycles} cycles in {samples} samples",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        benchkit.levels("loop", "loops"),
-        trim.circuit(inp="inp", inn="inn"),
-        f".param vinp={COMMON_MODE} vinn={COMMON_MODE}",
-        benchkit.include("stimulus"),
+    return "\n".join(trim.head(env, f"sndr_tran: {cycles} cycles in {samples} samples", vinp=COMMON_MODE,
+                                vinn=COMMON_MODE) + [
         "",
         "* The tone is added in series behind each 50 ohm source, so VINN carries the inverse of VINP.",
         f"vtonep inp vinp sin(0 {AMPLITUDE} {frequency:.9g})",

@@ -22,33 +22,7 @@ MAY_FAIL = ("tp_rise", "tp_fall", "tie_rise", "tie_fall")
 # Both runs take T_p of the P pulses that rise after 160 ns and fall before 200 ns, after the SAR
 # (near 147 ns) and the search (144 ns) have ended.
 TIE_WINDOW = (160e-9, 200e-9)
-TIE_MEASURE = f"""\
-* T_p / Ts of the P pulses in the tie window
-let tie_half = v(vdda)[0]/2
-let tie_count = 0
-let tie_sum = 0
-let tie_more = 1
-while tie_more > 0.5
-  let tie_index = tie_count + 1
-  let tie_rise = -1
-  meas tran tie_rise when v(pulsep)=$&tie_half rise=$&tie_index td={TIE_WINDOW[0]:.6g}
-  let tie_fall = -1
-  if tie_rise > 0
-    meas tran tie_fall when v(pulsep)=$&tie_half fall=1 td=$&tie_rise
-  end
-  let tie_more = 0
-  if tie_fall > 0
-    if tie_fall < {TIE_WINDOW[1]:.6g}
-      let tie_sum = tie_sum + tie_fall - tie_rise
-      let tie_count = tie_count + 1
-      let tie_more = 1
-    end
-  end
-end
-let tie_tp_ratio = tie_sum / tie_count / 2n
-print tie_count
-print tie_tp_ratio
-"""
+TIE_MEASURE = benchkit.width_control("pulsep", "tie", *TIE_WINDOW)
 
 
 def post_module():
@@ -81,14 +55,7 @@ def wakeup_deck(env):
 
 def trim_deck(env, step=STEP):
     """Both loops with the trim search at the same input, then converting through the tie window."""
-    return "\n".join([
-        "wakeup: trim search at +50 % of full scale",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        benchkit.levels("loop", "loops"),
-        trim.circuit(inp="vinp", inn="vinn"),
-        f".param vinp={VINP} vinn={VINN}",
-        benchkit.include("stimulus"),
+    return "\n".join(trim.head(env, "wakeup: trim search at +50 % of full scale", "vinp", "vinn", VINP, VINN) + [
         ".control",
         "set num_threads=1",
         "save v(early) v(vddd) v(vdda) v(pulsep)",
@@ -140,14 +107,12 @@ def main(argv=None):
         trim_code = trim.found_code(trim_log)
     except trim.TrimError as error:
         raise SystemExit(f"wakeup: {error}")
-    sar_tie = single(wake_log, "tie_tp_ratio", "wake-up")
-    trim_tie = single(trim_log, "tie_tp_ratio", "trim")
+    sar_tie = single(wake_log, "tie_ratio", "wake-up")
+    trim_tie = single(trim_log, "tie_ratio", "trim")
     out["trim_code"] = trim_code
     out["tie_tp_ratio_sar"] = sar_tie
     out["tie_tp_ratio_trim"] = trim_tie
     out["tie_pulses"] = min(single(wake_log, "tie_count", "wake-up"), single(trim_log, "tie_count", "trim"))
-    if out["tie_pulses"] < 2:
-        raise SystemExit(f"wakeup: {out['tie_pulses']:.0f} whole P pulses in the tie window, and the tie needs two")
     out["trim_code_step"] = trim_code - out["calibrated_code"]
     out["trim_tie_pct"] = tie(out["calibrated_code"], trim_code, sar_tie, trim_tie)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, and a reading of the first circuit with its CI waveforms added V1 to V6 and W1 to W5. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
+The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, a reading of the first circuit with its CI waveforms added V1 to V6 and W1 to W5, and a reading of the corner and mismatch work added L1 to L8 and M1 to M5. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - The SAR trims the replica on its own DAC copy while the P and N lines run on another, 2.5..3 % of T_p apart (one sigma), and the replica's last tap lacks the sampler pin and tap wire of a loop's. Five mismatch samples at a fixed code gave 0.979..1.065 Ts on one line.
      - high
      - One steered DAC and one pair of bias diodes drive the P, N and replica lines. The bs and bsp diodes each carry four times a stage's starving current, so the shared lines settle within one replica decision although all three lines kick them. The starving devices are 1 um (NMOS) and 0.8 um (PMOS) long, which puts the line-to-line spread near 0.6 % of Ts one sigma. The replica's last tap carries a sampler flip-flop pin and a 4.5 fF wire, as each loop's does, and the arbiter sees q1 through an RC low-pass and a buffer and o15 through two buffers, which puts its decision point near Ts at every corner.
-     - ``offset`` at every corner with five samples: T_p / Ts of P and N after the real calibration (loops, replica, power block and logic, zero input) within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``). The replica's taps 1 to 14 carry the load that a sampler puts on a loop tap (subcircuit ``tapload``): with them open, the loop lines ran 5 % faster than the replica and the full macro converted at T_p of 0.94 Ts at tt. The ss_cold samples miss the 1.05 ceiling and are listed in signoff/pending.
+     - ``offset`` at every corner with five samples: T_p / Ts of P and N after the trim search with both loops converting zero input within 0.98..1.05 (rows ``calibrated_width_p``, ``calibrated_width_n``), and the replica-to-line difference reported (``replica_line_p``, ``replica_line_n``). The replica's taps 1 to 14 carry the load that a sampler puts on a loop tap (subcircuit ``tapload``): with them open, the loop lines ran 5 % faster than the replica and the full macro converted at T_p of 0.94 Ts at tt. The ss_cold samples miss the 1.05 ceiling and are listed in signoff/pending.
    * - V2
      - The phase flip-flop reads a line delay below about 0.5 Ts plus its clock delay as late. The first SAR trial lies only 0.15..0.23 ns above that at ff_hot, so a faster corner, a clock duty under 50 % or mismatch ends the SAR at code 1.
      - high
@@ -106,7 +106,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - The comparator tail had 10 um fingers and mirrored a single 8 um finger.
      - medium
      - The tail is 72 fingers of 6/1 um and its reference diode four of the same fingers. The 20 uA line is taken from the IBIAS diode by two fingers of the diode's own 2/2 um unit, because one 4 um finger gave 2.17 times the diode current.
-     - ``comparator`` at every corner with five samples: tail current within 10 % of 360 uA (row ``comparator_tail``). The planted fault ``tail_reference`` (a five-finger reference, so four fifths of the tail current) no longer fails ``comparator_rise_2`` with the present comparator and stands as a listed miss. The planted fault ``lead_capacitor`` (the lead capacitors of stages c and d drawn a tenth of their size) fails ``comparator_rise_2`` at every corner.
+     - ``comparator`` at every corner with five samples: tail current within 10 % of 360 uA (row ``comparator_tail``). The planted fault ``tail_reference`` (a five-finger reference, so four fifths of the tail current) no longer fails ``comparator_rise_2`` with the present comparator and stands as a listed miss; the same patch, as the fault ``tail_reference_current``, is aimed at the tail row. The planted fault ``lead_capacitor`` (the lead capacitors of stages c and d drawn a tenth of their size) fails ``comparator_rise_2`` at every corner.
    * - V6
      - The first comparator started the pulse about 2 ns after X crossed VTHR and released its output 1.1 to 2.1 ns after X fell back, so a third of the pulses fired again on a stale trigger and both loops converted a sine at 29 to 33 dB.
      - critical
@@ -116,7 +116,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - A delay measured from VTHR fails on the comparator's offset, which the loop does not see, and a refire count of 0 passes at 1 ps of slack.
      - high
      - Each delay is measured from the trip point that the same run finds with a slow ramp, and the lockout slack is a row of its own.
-     - ``comparator`` as for V6. ``offset`` at every corner with five samples: after the real calibration, both loops step to +90 % of their full scale and the slack from trig falling to the line becoming idle is at least 0.3 ns at every re-arm of 40 cycles (row ``lockout_slack``). ``make crossed`` judges the nominal loops at the crossed corners (row ``crossed_lockout_slack``).
+     - ``comparator`` as for V6. ``offset`` at every corner with five samples: after the trim search, both loops step to +90 % of their full scale and the slack from trig falling to the line becoming idle is at least 0.3 ns at every re-arm of 40 cycles (row ``lockout_slack``). ``make crossed`` judges the nominal loops at the crossed corners (row ``crossed_lockout_slack``).
    * - W2
      - A T_p floor of 1.00 Ts fails on the line-to-line mismatch of the starved stages, although the loop converts as well at 0.98 Ts.
      - high
@@ -135,10 +135,35 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - W5
      - The added sampled rows cannot fit the CI time on long benches.
      - high
-     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``sink_match``); one ``offset`` run per sample carries the offset, the calibrated widths and the lockout slack. Widths and crossings are measured inside ngspice; benches that judge widths or the SNDR keep 50 ps steps, while ``active``, ``powerdown`` and the full-scale wake-ups, whose figures are codes and currents, take 100 ps (``conversion`` stopped on a time step too small at ff_hot at 100 ps and keeps 50 ps). ``dc_levels`` runs its five levels in one transient. The bench clock is a sine into a receiver of kit inverters, which has no breakpoints and saves about a fifth of the time points.
+     - Sampled rows run on short single-purpose benches (``comparator``, ``offset``, ``sink_match``); one ``offset`` run per sample carries the offset, the calibrated widths and the lockout slack. Widths and crossings are measured inside ngspice; benches that judge widths or the SNDR keep 50 ps steps, while ``active``, ``powerdown`` and the full-scale wake-ups, whose figures are codes and currents, take 100 ps (``conversion`` stopped on a time step too small at ff_hot at 100 ps and keeps 50 ps). The bench clock is a sine into a receiver of kit inverters, which has no breakpoints and saves about a fifth of the time points.
      - The CI log prints each bench's time; the README gives the total.
    * - C1
      - ``dc_levels`` and ``offset`` ran at calibration codes typed in per corner, which are wrong for a mismatch sample or an extracted netlist.
      - medium
-     - ``dc_levels`` and ``sndr_tran`` find their code with a trim search of the replica in the same ngspice run, which keeps the mismatch sample; ``offset`` runs the real calibration of the logic.
+     - ``dc_levels``, ``offset`` and ``sndr_tran`` find their code with a trim search of the replica in the same ngspice run, which keeps the mismatch sample (see M2).
      - ``dc_levels``, ``sndr_tran`` and ``offset`` print the code they found.
+   * - L1
+     - ``dc_levels`` ran the five levels in one transient, the later ones measured 15 cycles after a 1 ns step over 100 cycles, while the specification runs each level separately with 32 cycles of settling and 200 measured.
+     - high
+     - One trim search a corner at zero input, then each level as a run of its own, side by side: released from power-down at the found code with both inputs 10 mV below VTHR while the bias wakes, stepped to the level at 130 ns, 32 cycles of settling and 200 measured, duty over whole pulses. ``dc_levels`` prints the step time and the cycles of each level.
+     - ``dc_levels`` at every corner (rows ``linearity_typical``, ``linearity``, ``rate_linearity``, ``refires``). ``doc/failures.md`` (DC levels in one transient) shows from the tt run that 32 cycles are enough.
+   * - L5
+     - The whole run took about 470 CPU-minutes, a third of it in ``offset`` with the co-simulated SAR, and extraction, the model's block runs and the flow are still to come.
+     - high
+     - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
+     - ``make test`` prints the CPU table of every configuration (``tools/cpu_table.py``), and the README records the last one.
+   * - L7
+     - ``calibration_drift`` moved from 0.64 % to 0.90 % (limit 1 %) when only the order of the deck's elements changed.
+     - medium
+     - DRIFT_FIX
+     - DRIFT_TEST
+   * - M1
+     - The specification's linearity runs nearly double the simulated cycles of ``dc_levels``, and a drift read from 1.2 us wake-up records would cost more than its own bench.
+     - critical
+     - The budget is 450 CPU-minutes on the schematic and 560 with everything built; the drift keeps its own bench with the loops quiet between its windows.
+     - As L5.
+   * - M2
+     - A trim search with both inputs below VTHR leaves the shared bs and bsp quieter than during the SAR, and a one-code tie is too loose.
+     - high
+     - The search runs with both loops converting the bench's input from the release on, as during the SAR, and its replica sits on VDDD_SW behind the power block's header with the samplers' loads, as in the macro (with the replica on VDDD the search ended 4 codes below the SAR at ss_cold). The lockout slack keeps both loops at +90 %.
+     - ``wakeup`` at every corner runs the trim search beside the co-simulated SAR at +50 % of full scale: equal codes, or P widths after each within 0.5 % of Ts from 160 to 200 ns (row ``trim_against_calibration``).

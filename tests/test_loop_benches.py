@@ -36,8 +36,8 @@ def level_log(clock_edges=300, p_period=8, n_period=4, width=2.1):
 
 def test_level_window_is_32_plus_200_cycles_after_the_step():
     (t0, t1), (p, n) = dc_levels.level_figures(level_log())
-    assert t0 == pytest.approx(197 * NS)
-    assert t1 == pytest.approx(597 * NS)
+    assert t0 == pytest.approx(69 * NS)
+    assert t1 == pytest.approx(469 * NS)
     assert p.duty_pct == pytest.approx(100 * 2.1 / 8)
     assert n.duty_pct == pytest.approx(100 * 2.1 / 4)
     assert p.pulses == 49 and n.pulses == 99
@@ -50,7 +50,7 @@ def test_level_sides_are_not_swapped():
 
 def test_level_run_too_short_fails():
     with pytest.raises(dc_levels.measure.MeasureError, match="232 clock edges after the step"):
-        dc_levels.level_figures(level_log(clock_edges=298))
+        dc_levels.level_figures(level_log(clock_edges=234))
 
 
 def test_level_garbled_log_fails():
@@ -59,13 +59,13 @@ def test_level_garbled_log_fails():
         dc_levels.level_figures(text)
 
 
-def test_level_deck_wakes_quiet_then_steps_to_the_level():
+def test_level_deck_starts_idle_then_steps_to_the_level():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}
     text = dc_levels.level_deck(env, -90, 77)
-    assert ".param code=77 cal=0 wake=1" in text
-    assert "vlevp inp0 0 pwl(0 0.29 1.3e-07 0.29 1.31e-07 0.315000)" in text
-    assert "vlevn inn0 0 pwl(0 0.29 1.3e-07 0.29 1.31e-07 0.585000)" in text
-    assert "tran 50p 5.98e-07 0 50p" in text
+    assert ".param code=77 cal=0 wake=0" in text
+    assert "vlevp inp0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.315000)" in text
+    assert "vlevn inn0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.585000)" in text
+    assert "tran 50p 4.7e-07 0 50p" in text
 
 
 def test_tie_is_zero_on_equal_codes():

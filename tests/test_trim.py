@@ -56,7 +56,8 @@ def test_circuit_text():
                      text, re.M)
     assert "+ xp xn pulsep pulsen vddd_sw vdda 0 loops" in text
     assert re.search(r"^Xpower pd clk clk_g rst_n( 0){6} .* vddd vddd_sw 0 power$", text, re.M)
-    assert re.search(r"^\.include \S+/benches/include/sampler_loads\.spice$", text, re.M)
+    assert len(re.findall(r"^Xtl[pn]\d+ o[pn]\d+ vddd_sw 0 tapload$", text, re.M)) == 30
+    assert "Rswload vddd_sw 0 550" in text
     assert ".param code=64 cal=1 wake=1" in text
     assert "vpd pd0 0 pwl(0 {vddd*wake} 2n {vddd*wake} 2.05n 0)" in text
     assert "vcal cal0 0 {vddd*cal}" in text

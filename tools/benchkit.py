@@ -132,6 +132,47 @@ echo "{label}_count = $&cross_count"
 """
 
 
+def width_control(node, label, t0, t1, period=2e-9):
+    """Control lines that print label_count and label_ratio: the mean width over period of the pulses
+    of v(node) that rise after t0 and fall before t1, at half of VDDA.
+
+    The search ends on the first pulse that does not close within the window, so a bench that runs
+    it lists label_rise and label_fall among the measures that may fail. With fewer than two whole
+    pulses the run quits with an error.
+    """
+    return f"""\
+* mean width of the {node} pulses from {t0 * 1e9:g} to {t1 * 1e9:g} ns
+let {label}_level = v(vdda)[0]/2
+let {label}_count = 0
+let {label}_sum = 0
+let {label}_more = 1
+while {label}_more > 0.5
+  let {label}_index = {label}_count + 1
+  let {label}_rise = -1
+  meas tran {label}_rise when v({node})=$&{label}_level rise=$&{label}_index td={t0:.6g}
+  let {label}_fall = -1
+  if {label}_rise > 0
+    meas tran {label}_fall when v({node})=$&{label}_level fall=1 td=$&{label}_rise
+  end
+  let {label}_more = 0
+  if {label}_fall > 0
+    if {label}_fall < {t1:.6g}
+      let {label}_sum = {label}_sum + {label}_fall - {label}_rise
+      let {label}_count = {label}_count + 1
+      let {label}_more = 1
+    end
+  end
+end
+if {label}_count < 2
+  echo "fewer than two whole {node} pulses from {t0 * 1e9:g} to {t1 * 1e9:g} ns"
+  quit 1
+end
+let {label}_ratio = {label}_sum/{label}_count/{period:.6g}
+print {label}_count
+print {label}_ratio
+"""
+
+
 def printed_values(log_text, label):
     """Every value printed as "label = number" by ngspice's print, in order."""
     values = []

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # Replica trim search inside one ngspice run
 
-import os
 import re
+
+import benchkit
 
 BITS = 7
 MIDSCALE = 1 << (BITS - 1)
@@ -24,9 +25,6 @@ SETTLE = 32e-9
 
 # The last trial is read here, and the found code is applied at once.
 END = SETTLE + BITS * TRIAL
-
-SAMPLER_LOADS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "include",
-                             "sampler_loads.spice")
 
 CODE_PATTERN = re.compile(r"^trim_code = (\S+)\s*$", re.MULTILINE)
 
@@ -65,6 +63,7 @@ def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1):
         f"rc{bit} c{bit}0 code{bit} 1k" for bit in range(BITS))
     taps_p = " ".join(f"op{tap}" for tap in range(1, 16))
     taps_n = " ".join(f"on{tap}" for tap in range(1, 16))
+    loads = "\n".join(f"Xtl{side}{tap} o{side}{tap} vddd_sw 0 tapload" for side in "pn" for tap in range(1, 16))
     return f"""\
 * trim controls
 .param code={code} cal={cal} wake={wake}
@@ -87,11 +86,35 @@ Xloops {inp} {inn} vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code
 + xp xn pulsep pulsen vddd_sw vdda 0 loops
 Xpower pd clk clk_g rst_n 0 0 0 0 0 0 dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw 0 power
 
-* the samplers' loads on the taps and VDDD_SW, the logic's load included
-.include {SAMPLER_LOADS}
+* Each tap carries the load of its sampler (the replica's tap load: D input and tap wire), because
+* the bench samples the taps ideally. Clocked flip-flops on the last taps cost a third more run
+* time and do not move the replica.
+{loads}
+
+* load on VDDD_SW of the absent samplers and logic: 30 flip-flops at 20 fF, 3.4 pF of logic and
+* 2.2 mA at 500 MHz
+Cswload vddd_sw 0 4p
+Rswload vddd_sw 0 550
 
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 """
+
+
+def head(env, title, inp="inp", inn="inn", vinp=0.45, vinn=0.45, **controls):
+    """Title, includes and the trim circuit of a loop bench's deck, up to its own sources.
+
+    With inp and inn other than vinp and vinn, the stimulus's own input pins are left
+    unconnected and the deck drives inp and inn itself.
+    """
+    return [
+        title,
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        benchkit.levels("loop", "loops"),
+        circuit(inp=inp, inn=inn, **controls),
+        f".param vinp={vinp} vinn={vinn}",
+        benchkit.include("stimulus"),
+    ]
 
 
 def search(step="50p", stop=None, resume=True):

@@ -1,11 +1,11 @@
 * Calibration run: bias, replica, both lines with their monostables and sinks, power block and logic
 * Power-down is released at 2 ns and the calibration ends near 147 ns. P is held triggered from
 * 40 to 100 ns, so its line fires back to back while the SAR decides its first bits, and N is
-* triggered every 8 ns until 140 ns. At tmeas the replica launches once more at the final code,
-* then P, N, P and N fire one at a time, 4 ns apart, so that no other line is switching while
-* a width is taken. The same four triggers come again at tlate.
-* The deck sets tmeas, tlate, the clock cycles of the first burst (cycles) and the start and
-* cycles of a second burst (restart, recycles).
+* triggered every 8 ns until 140 ns. The clock then stops and does not restart. From tmeas + 6 ns
+* P and N fire in turn, 4 ns apart, so that no other line is switching while a width is taken,
+* until each line has fired its number of pulses. The same triggers come again at tlate.
+* The deck sets tmeas, tlate, the clock cycles of the burst (cycles) and the pulses of each line
+* in a window (pulses, an even number).
 
 * supplies, IBIAS and clock
 vdda vdda 0 {vdd}
@@ -14,31 +14,28 @@ vbiassup biassup 0 {vdd}
 ibias biassup ibias 10u
 ribias biassup ibias 1meg
 * The clock is a sine into a receiver, as in the other benches, gated in its low phase by a bench
-* enable for the two bursts.
+* enable. A second sine in series cancels the first from a low point at the end of the burst, so
+* that the receiver rests as well. Left toggling, it held the solver at its step limit through the
+* idle stretch.
 vclksup clksup 0 {vddd}
-vclk clk0 0 sin({vddd/2} {vddd/2} 500meg 0.38n 0 -90)
+vclk clk1 0 sin({vddd/2} {vddd/2} 500meg 0.38n 0 -90)
+vclkstop clk0 clk1 sin({-vddd/2} {-vddd/2} 500meg {2n*cycles+0.38n} 0 -90)
 rclk clk0 clkin 50
 XGclk1 clkb1 clkin clksup 0 sg13g2_inv_2
 XGclk2 clkr1 clkb1 clksup 0 sg13g2_inv_2
-vclken clken 0 pwl(0 {vddd} {2n*cycles+0.5n} {vddd} {2n*cycles+0.55n} 0
-+ {restart+0.5n} 0 {restart+0.55n} {vddd} {restart+2n*recycles+0.5n} {vddd} {restart+2n*recycles+0.55n} 0)
+vclken clken 0 pwl(0 {vddd} {2n*cycles+0.5n} {vddd} {2n*cycles+0.55n} 0)
 XGclk3 clk clkr1 clken clksup 0 sg13g2_and2_2
 vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)
 rpd pd0 pd 50
 
 * triggers
-vtrigp trigp0 0 pwl(0 0 40n 0 40.05n {vdd} 100n {vdd} 100.05n 0
-+ {tmeas+6n} 0 {tmeas+6.05n} {vdd} {tmeas+6.5n} {vdd} {tmeas+6.55n} 0
-+ {tmeas+14n} 0 {tmeas+14.05n} {vdd} {tmeas+14.5n} {vdd} {tmeas+14.55n} 0
-+ {tlate+6n} 0 {tlate+6.05n} {vdd} {tlate+6.5n} {vdd} {tlate+6.55n} 0
-+ {tlate+14n} 0 {tlate+14.05n} {vdd} {tlate+14.5n} {vdd} {tlate+14.55n} 0)
+vtrigp trigp2 0 pwl(0 0 40n 0 40.05n {vdd} 100n {vdd} 100.05n 0)
+vtrigpe trigp1 trigp2 pulse(0 {vdd} {tmeas+6n} 50p 50p 0.45n 8n {pulses})
+vtrigpl trigp0 trigp1 pulse(0 {vdd} {tlate+6n} 50p 50p 0.45n 8n {pulses})
 rtrigp trigp0 trigp 200
-vtrign trign1 0 pulse(0 {vdd} 44n 50p 50p 0.45n 8n 13)
-vtrignm trign0 trign1 pwl(0 0
-+ {tmeas+10n} 0 {tmeas+10.05n} {vdd} {tmeas+10.5n} {vdd} {tmeas+10.55n} 0
-+ {tmeas+18n} 0 {tmeas+18.05n} {vdd} {tmeas+18.5n} {vdd} {tmeas+18.55n} 0
-+ {tlate+10n} 0 {tlate+10.05n} {vdd} {tlate+10.5n} {vdd} {tlate+10.55n} 0
-+ {tlate+18n} 0 {tlate+18.05n} {vdd} {tlate+18.5n} {vdd} {tlate+18.55n} 0)
+vtrign trign2 0 pulse(0 {vdd} 44n 50p 50p 0.45n 8n 13)
+vtrigne trign1 trign2 pulse(0 {vdd} {tmeas+10n} 50p 50p 0.45n 8n {pulses})
+vtrignl trign0 trign1 pulse(0 {vdd} {tlate+10n} 50p 50p 0.45n 8n {pulses})
 rtrign trign0 trign 200
 
 * X held at VTHR through 50 ohm
@@ -47,12 +44,10 @@ rxp x0 xp 50
 rxn x0 xn 50
 
 * bias and replica
-* A bench gate enables the replica again for one launch at tmeas, so its delay at the final code
-* can be compared with the lines'.
 Xbias ibias ng bp bs bsp nd code0 code1 code2 code3 code4 code5 code6 pd vdda 0 bias
-vrext rext0 0 pwl(0 0 {tmeas} 0 {tmeas+0.05n} {vddd} {tmeas+4.5n} {vddd} {tmeas+4.55n} 0)
-rrext rext0 rext 1k
-XGren ren cal_en rext vddd_sw 0 sg13g2_or2_1
+* The replica enable keeps its bench OR gate, second input low, so that the enable edges of the
+* calibration keep their timing.
+XGren ren cal_en 0 vddd_sw 0 sg13g2_or2_1
 Xrep clk_g ren rlin ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 early vddd_sw vdda 0 replica
 Xrline rlin ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 bs bsp vdda 0 delayline
 

@@ -147,6 +147,51 @@ With a 100 ps largest step the conversion bench stopped at ff_hot on a time step
 With the five levels in one transient and the first window 66 ns after release, dc_levels counted 10 to 13 refires at its first level at every corner: X starts at the input and the loops fired back to back until 73, 75 and 97 ns after release at ff_hot, tt and ss_cold. Zero now comes first and the first window opens 114 ns after release; the transistor SNDR record likewise starts 114 ns after release. A crossing label named clk also hid the node v(clk) from the next measure, so the clock crossings are now labelled clock_rise.
 
 ## DC levels in one transient were not the specification's runs
-dc_levels ran its five levels in one transient, each later level measured over 100 cycles from 15 cycles after a 1 ns step, so the linearity rows were judged on shorter windows that began in the previous level's state. Each level is now a run of its own at the code that one trim search of the same corner finds with both loops converting zero input. A level run starts active from its operating point with X preset 5 mV below VTHR, settles for 32 cycles and is measured over the next 200, with duty over whole pulses. The five runs go side by side in the command, one folder each.
+dc_levels ran its five levels in one transient, each later level measured over 100 cycles from 15 cycles after a 1 ns step, so the linearity rows were judged on shorter windows that began in the previous level's state. Each level is now a run of its own at the code that one trim search of the same corner finds with both loops converting zero input, settled for 32 cycles and measured over the next 200, with duty over whole pulses. The five runs go side by side in the command, one folder each.
+
+The first level runs started active from their operating point with X preset 5 mV below VTHR and the inputs at the level. At ss_cold that operating point did not converge (gmin and source stepping and the transient operating point all failed, with X preset at 0.25, 0.28 or 0.295 V and with the bias nodes preset too). Released from power-down instead, the comparator tail line bp took about 140 ns to come within 13 mV of its final value at ss_cold, and X ran up to the input before the first pulse at 81 ns. With both inputs at 0.29 V, 10 mV below VTHR, the loops are idle and the operating point of the active circuit converges at ss_cold. A level run now starts there, with the bias settled, and the inputs step to the level from 2 to 3 ns, so X starts from just below VTHR and the 32 settling cycles count from the step. dc_levels fails when ngspice falls back to a transient operating point.
 
 The dc_levels run at tt (trim search code 105) shows that 32 cycles are enough. On each side that fires at least three times in cycles 16 to 32, the whole-pulse duty there lies within 0.2 % of the window's (48.77 against 48.59 % at 90 % of full scale, 37.73 against 37.67 % at 45 %, 26.49 against 26.54 % at zero). The side at 4.4 % duty fires once in 45 cycles and has no whole pulse in that span, so the two halves of the window stand in for it: 4.438 and 4.436 %. The first pulse of every level rose 1.5 to 12.2 ns after the start.
+
+## Trim search and SAR apart at ss_cold
+With both loops converting +50 % of full scale, the trim search ended on code 45 at ss_cold and the co-simulated SAR of the wake-up bench on code 49, so T_p after each read 1.031 and 1.039 Ts (0.85 % of Ts apart, against 0.5 %). At tt both ended on 105. The search ran the replica's flip-flops and clock from VDDD, while in the macro they sit on VDDD_SW behind the power block's header, which drops 18 mV at ss_cold under the logic's load. A scratch search with the power block, its header and the samplers' loads on VDDD_SW ended on 49 with the SAR's own trial sequence; one with its trials shifted 3.35 ns to the SAR's timing and the replica on VDDD still ended on 45. The trim circuit now has the power block and the samplers' loads of the wake-up deck.
+
+## Drift figure within its own numerical spread
+The calibrated_width_drift row read 0.64 % at ff_hot in one CI run and 0.90 % in another whose deck differed only in the order of its elements, and the drift bench took 17 to 22 minutes a corner with eight runs sharing the machine. A run of the committed deck at ff_hot, paused at 148, 185 and 1140 ns for `rusage everything`, gave the cost of each stretch:
+
+| Stretch | Accepted points | Rejected points | Iterations | Analysis time |
+|---|---|---|---|---|
+| Calibration, 0 to 148 ns | 3878 | 1443 | 29405 | 361 s |
+| First window, 148 to 185 ns | 824 | 277 | 5558 | 55 s |
+| Idle, 185 to 1140 ns | 10506 | 1693 | 47148 | 659 s |
+| Clock restart and second window, 1140 to 1182 ns | 829 | 282 | 5488 | 83 s |
+
+That run read 0.50 % (P -0.50 %, N +0.06 %, code 114) in 18.9 CPU minutes. The bench gate stopped the clock behind the receiver, so the sine kept the receiver's inverters toggling, and the idle stretch ran at its 100 ps limit with 4.5 iterations a point.
+
+The step was studied in a scratch deck of the bias, replica, both lines with their monostables and sinks, the sampler loads and the power block at the fixed code 114 (ff_hot, no logic, two pulses of each line in each window). Against a 10 ps limit with trtol 1, where the two edge directions gave 2.0336 and 1.9252 ns, the widths read long:
+
+| Step limit, trtol | Width error | Drift of P / N | Time for one window |
+|---|---|---|---|
+| 10 ps, 1 | reference | 0.118 / 0.115 % | 140 s |
+| 20 ps, 1 | +0.14 to +0.24 % | 0.134 / 0.120 % | 67 s |
+| 50 ps, 1 | +0.74 to +0.99 % | 0.013 / 0.072 % | 53 s |
+| 100 ps, 1 | +0.80 to +1.10 % | 0.110 / 0.026 % | 38 s |
+| 50 ps, 3 | +0.37 to +1.14 % | 0.450 / 0.174 % | 37 s |
+| 100 ps, 3 | +1.74 to +2.63 % | 0.164 / 0.293 % | 30 s |
+
+Only at 20 ps did the error stay the same from pulse to pulse, within 0.03 %. The scratch deck gave the same drift within 0.0001 % with its idle stretch at a 100 ps limit and with the limit released, and identical results with the P and N instances swapped or the sampler-load include moved ahead of the bias.
+
+The bench now stops the clock at 150.5 ns, after the SAR, and does not restart it. A second sine in series cancels the first from a low point, so the receiver rests as well. Both windows see the last-tap samplers unclocked, and the replica is no longer launched at tmeas, because nothing in this bench reads it. Each line fires four single pulses in each window (two of each edge direction), 4 ns from the other line's. The calibration and the windows run at a 20 ps limit, with trtol 3 in the calibration and 1 in the windows. The idle stretch runs with the limit released (`set nostepsizelimit` between pauses) and takes about 50 points. With the limit released in the calibration as well, the minimum step grows with it, and two ff_hot runs stopped on a step too small at 25 and 36 ns.
+
+| Run (calibration_drift bench) | Code | T_p / Ts at the end, P / N | T_p / Ts 1 us later, P / N | tp_drift_pct | CPU |
+|---|---|---|---|---|---|
+| ff_hot | 114 | 0.99342 / 0.99340 | 0.99288 / 0.99290 | 0.054484 | 9.8 min |
+| ff_hot, P and N instances swapped | 114 | 0.99342 / 0.99340 | 0.99288 / 0.99290 | 0.054396 | 10.2 min |
+| ff_hot, sampler-load include ahead of the bias | 114 | 0.99342 / 0.99340 | 0.99288 / 0.99290 | 0.054446 | 10.2 min |
+| tt | 106 | 1.0047 / 1.0047 | 1.0050 / 1.0050 | 0.033083 | 9.1 min |
+| tt, P and N instances swapped | 106 | 1.0047 / 1.0047 | 1.0050 / 1.0050 | 0.033083 | 9.3 min |
+| ss_cold | 52 | 1.0383 / 1.0382 | 1.0384 / 1.0380 | 0.020276 | 9.1 min |
+| ss_cold, P and N instances swapped | 52 | 1.0383 / 1.0382 | 1.0384 / 1.0380 | 0.020276 | 9.2 min |
+| ff_hot, clock through both windows, restarted in phase at 1150 ns | 114 | 0.99279 / 0.99302 | 0.99252 / 0.99258 | 0.043504 | 18.4 min |
+
+CPU is user time, with other runs on most of the eight cores. The three corners take 28 CPU minutes, of which the calibration is about three quarters (480 s of 637 s at ff_hot, with 87 s and 68 s for the windows and 2 s for the idle stretch). The clocked run moved the figure by 0.011 %, so the clock restart is not needed for the row. Mismatch samples were not run, nor was the full deck with its idle stretch at the 20 ps limit.
