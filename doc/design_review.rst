@@ -155,8 +155,8 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - L7
      - ``calibration_drift`` moved from 0.64 % to 0.90 % (limit 1 %) when only the order of the deck's elements changed.
      - medium
-     - DRIFT_FIX
-     - DRIFT_TEST
+     - The clock stops after the calibration and the receiver rests, so the idle stretch between the windows runs with the step limit released. Each line fires four single pulses in each window, measured inside ngspice at a 20 ps limit with trtol 1, where the width error stays the same from pulse to pulse.
+     - ``calibration_drift`` at every corner (row ``calibrated_width_drift``). The deck with its P and N instances swapped, and with the sampler loads moved ahead of the bias, read the same drift within 0.0001 % at ff_hot, tt and ss_cold (``doc/failures.md``, drift figure within its own numerical spread).
    * - M1
      - The specification's linearity runs nearly double the simulated cycles of ``dc_levels``, and a drift read from 1.2 us wake-up records would cost more than its own bench.
      - critical
