@@ -50,17 +50,10 @@ CONFIG  := signoff/pembroke_pulse.toml
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Show the converter at the typical corner in under 10 minutes: one DC level after the trim search,
-# and the whole macro converting +50 % of full scale, side by side
+# Show the converter at the typical corner in under 10 minutes: the trim search at zero input, then
+# one DC level at +45 % of full scale with its duty, pulse width, rate and mean output code
 typical: logic
-	@mkdir -p build
-	@echo "typical: one DC level (+45 % of full scale) and one conversion (+50 %) at tt, side by side"
-	@$(SIGNOFF) sim $(CONFIG) first_level --corner tt > build/typical-level.log 2>&1 & level=$$!; \
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt > build/typical-conversion.log 2>&1; conversion=$$?; \
-	wait $$level; status=$$?; \
-	echo "typical: DC level"; cat build/typical-level.log; \
-	echo "typical: conversion"; cat build/typical-conversion.log; \
-	test $$status -eq 0 -a $$conversion -eq 0
+	$(SIGNOFF) sim $(CONFIG) first_level --corner tt
 
 unit-test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -26,7 +26,11 @@ QUIET_INPUT = 0.29
 LEVEL_STEP = 2e-9
 STEP_RAMP = 1e-9
 # Clock rising edges fall near 1, 3, 5 ns; the window ends on the 200th edge after the settling.
-STOP = LEVEL_STEP + STEP_RAMP + (SETTLE_CYCLES + WINDOW_CYCLES + 1) * PERIOD + 1e-9
+
+
+def stop_time(window=WINDOW_CYCLES):
+    return LEVEL_STEP + STEP_RAMP + (SETTLE_CYCLES + window + 1) * PERIOD + 1e-9
+
 
 # A 50 ps largest step. At a fixed code the line delays run 1.3 % longer than at 20 ps (tt); at
 # 100 ps they ran 2.9 % longer, and single widths scattered by 1.5 %.
@@ -68,7 +72,7 @@ def trim_deck(env, step=STEP):
     ])
 
 
-def level_deck(env, percent, code, step=STEP):
+def level_deck(env, percent, code, step=STEP, window=WINDOW_CYCLES):
     """One level: idle from the operating point at the found code, then the level, 32 cycles settling and 200 measured."""
     pulse_level = 0.5 * float(env["SIGNOFF_VDD"])
     clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
@@ -79,7 +83,7 @@ def level_deck(env, percent, code, step=STEP):
         "set num_threads=1",
         "set numdgt=10",
         "save v(clk) v(pulsep) v(pulsen)",
-        f"tran {step} {STOP:.6g} 0 {step}",
+        f"tran {step} {stop_time(window):.6g} 0 {step}",
         benchkit.crossing_control("pulsep", "p_rise", pulse_level),
         benchkit.crossing_control("pulsep", "p_fall", pulse_level, rising=False),
         benchkit.crossing_control("pulsen", "n_rise", pulse_level),
@@ -91,14 +95,14 @@ def level_deck(env, percent, code, step=STEP):
     ])
 
 
-def level_figures(log_text):
+def level_figures(log_text, window=WINDOW_CYCLES):
     """Window edges and both sides' figures of one level run, from the crossings that ngspice measured."""
     clock = [edge for edge in benchkit.crossing_list(log_text, "clock_rise") if edge > LEVEL_STEP + STEP_RAMP]
-    if len(clock) < SETTLE_CYCLES + WINDOW_CYCLES + 1:
+    if len(clock) < SETTLE_CYCLES + window + 1:
         raise measure.MeasureError(f"{len(clock)} clock edges after the step to the level, and the run needs "
-                                   f"{SETTLE_CYCLES + WINDOW_CYCLES + 1}")
+                                   f"{SETTLE_CYCLES + window + 1}")
     t0 = clock[SETTLE_CYCLES]
-    t1 = clock[SETTLE_CYCLES + WINDOW_CYCLES]
+    t1 = clock[SETTLE_CYCLES + window]
     period = measure.clock_period(clock, t0, t1)
     sides = []
     for side in "pn":
@@ -110,6 +114,8 @@ def level_figures(log_text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="five DC levels on transistors")
     parser.add_argument("--step", default=STEP, help=f"largest time step (default {STEP})")
+    parser.add_argument("--window", type=int, default=WINDOW_CYCLES,
+                        help=f"measured cycles of each level (default {WINDOW_CYCLES}, as the linearity rows need)")
     parser.add_argument("--levels", default=",".join(str(level) for level in LEVELS_PCT),
                         help="levels in percent of full scale (default the five of the linearity rows)")
     args = parser.parse_args(argv)
@@ -134,7 +140,10 @@ def main(argv=None):
     print(f"dc_levels: trim search found code {code}", flush=True)
 
     # each level a run of its own, side by side
-    jobs = [(level_deck(env, percent, code, args.step), os.path.join(folder, level_name(percent)), level_name(percent))
+    if args.window < 2:
+        raise SystemExit(f"dc_levels: a window of {args.window} cycles holds no whole pulse")
+    jobs = [(level_deck(env, percent, code, args.step, args.window), os.path.join(folder, level_name(percent)),
+             level_name(percent))
             for percent in levels]
     results = benchkit.run_all(jobs)
 
@@ -149,7 +158,7 @@ def main(argv=None):
             raise SystemExit(f"dc_levels: {name}: the operating point did not converge, so the run did not "
                              "start from the idle loops")
         try:
-            (t0, t1), (p, n) = level_figures(log)
+            (t0, t1), (p, n) = level_figures(log, args.window)
         except measure.MeasureError as error:
             raise SystemExit(f"dc_levels: {name}: {error}")
         duty_differences.append(p.duty_pct - n.duty_pct)
@@ -159,7 +168,7 @@ def main(argv=None):
         print(f"vinn_{name}_v = {vinn:.4f}")
         print(f"level_step_{name}_ns = {(LEVEL_STEP + STEP_RAMP) * 1e9:.0f}")
         print(f"settle_cycles_{name} = {SETTLE_CYCLES}")
-        print(f"window_cycles_{name} = {WINDOW_CYCLES}")
+        print(f"window_cycles_{name} = {args.window}")
         print(f"window_start_{name}_ns = {t0 * 1e9:.3f}")
         print(f"window_end_{name}_ns = {t1 * 1e9:.3f}")
         print(f"duty_p_{name}_pct = {p.duty_pct:.4f}")
@@ -171,6 +180,7 @@ def main(argv=None):
         print(f"pulses_p_{name} = {p.pulses}")
         print(f"pulses_n_{name} = {n.pulses}")
         print(f"refires_{name} = {p.refires + n.refires}")
+        print(f"mean_code_{name} = {15 * (p.rate - n.rate):.4f}")
         print(f"runtime_{name}_s = {seconds:.0f}")
 
     # endpoint fits over the levels

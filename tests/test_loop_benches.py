@@ -75,3 +75,10 @@ def test_tie_is_zero_on_equal_codes():
 def test_tie_is_the_width_difference_either_way():
     assert wakeup.tie(104, 105, 1.003, 1.010) == pytest.approx(0.7)
     assert wakeup.tie(105, 104, 1.010, 1.003) == pytest.approx(0.7)
+
+
+def test_shorter_window_for_the_first_look():
+    (t0, t1), _ = dc_levels.level_figures(level_log(), window=100)
+    assert t0 == pytest.approx(69 * NS)
+    assert t1 == pytest.approx(269 * NS)
+    assert dc_levels.stop_time(100) == pytest.approx(270e-9)
