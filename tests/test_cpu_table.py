@@ -34,6 +34,12 @@ def test_child_logs_are_not_counted_twice(tmp_path):
     assert cpu_table.runs(str(tmp_path)) == [("spec/wakeup/tt", 600.0, 1)]
 
 
+def test_signoff_logs_outside_bench_runs_are_not_read(tmp_path):
+    write(tmp_path / "faults" / "slip", "run.log", "SIGNOFF OPEN\n")
+    write(tmp_path / "faults" / "slip" / "run" / "spec" / "comparator" / "tt", "run.log", "ngspice cpu: comparator 42.0 s\n")
+    assert cpu_table.runs(str(tmp_path)) == [("faults/slip/run/spec/comparator/tt", 42.0, 1)]
+
+
 def test_run_without_cpu_line_fails(tmp_path):
     write(tmp_path / "spec" / "noise" / "tt", "run.log", "no figure here\n")
     with pytest.raises(cpu_table.TableError, match="no ngspice CPU time"):

@@ -30,13 +30,17 @@ def log_seconds(text, where):
 
 
 def runs(folder):
-    """(run folder relative to folder, CPU seconds, ngspice runs) for every folder holding a run's log."""
+    """(run folder relative to folder, CPU seconds, ngspice runs) for every bench run under folder.
+
+    A bench run's folder is spec/BENCH/POINT, also inside a planted fault's copy; the logs of
+    signoff's own steps sit elsewhere and are not read.
+    """
     if not os.path.isdir(folder):
         raise TableError(f"{folder} is not a folder")
     found = []
     for path, _, files in sorted(os.walk(folder)):
         logs = [name for name in LOGS if name in files]
-        if not logs:
+        if not logs or os.path.basename(os.path.dirname(os.path.dirname(path))) != "spec":
             continue
         where = os.path.relpath(path, folder)
         seconds = []

@@ -151,7 +151,7 @@ dc_levels ran its five levels in one transient, each later level measured over 1
 
 The first level runs started active from their operating point with X preset 5 mV below VTHR and the inputs at the level. At ss_cold that operating point did not converge (gmin and source stepping and the transient operating point all failed, with X preset at 0.25, 0.28 or 0.295 V and with the bias nodes preset too). Released from power-down instead, the comparator tail line bp took about 140 ns to come within 13 mV of its final value at ss_cold, and X ran up to the input before the first pulse at 81 ns. With both inputs at 0.29 V, 10 mV below VTHR, the loops are idle and the operating point of the active circuit converges at ss_cold. A level run now starts there, with the bias settled, and the inputs step to the level from 2 to 3 ns, so X starts from just below VTHR and the 32 settling cycles count from the step. dc_levels fails when ngspice falls back to a transient operating point.
 
-The dc_levels run at tt (trim search code 105) shows that 32 cycles are enough. On each side that fires at least three times in cycles 16 to 32, the whole-pulse duty there lies within 0.2 % of the window's (48.77 against 48.59 % at 90 % of full scale, 37.73 against 37.67 % at 45 %, 26.49 against 26.54 % at zero). The side at 4.4 % duty fires once in 45 cycles and has no whole pulse in that span, so the two halves of the window stand in for it: 4.438 and 4.436 %. The first pulse of every level rose 1.5 to 12.2 ns after the start.
+The dc_levels run at tt of the clean-clone CI of 8b1ae5b (trim search code 105) shows that 32 cycles are enough. On each side that fires at least three times in cycles 16 to 32 after the step, the whole-pulse duty there lies within 0.25 % of the window's (48.48 against 48.60 % at 90 % of full scale, 37.46 against 37.68 % at 45 %, 26.50 against 26.52 % at zero). The sides at 4.4 % and 15.7 % duty fire too rarely for a whole-pulse duty in that span, so the two halves of each window stand in for them: 4.423 and 4.413 % at 90 %, 15.699 and 15.737 % at 45 %. The first pulse of every level rose 4.6 to 23.9 ns after the step; at 4.4 % duty X climbs the last 10 mV to VTHR in about 20 ns.
 
 ## Trim search and SAR apart at ss_cold
 With both loops converting +50 % of full scale, the trim search ended on code 45 at ss_cold and the co-simulated SAR of the wake-up bench on code 49, so T_p after each read 1.031 and 1.039 Ts (0.85 % of Ts apart, against 0.5 %). At tt both ended on 105. The search ran the replica's flip-flops and clock from VDDD, while in the macro they sit on VDDD_SW behind the power block's header, which drops 18 mV at ss_cold under the logic's load. A scratch search with the power block, its header and the samplers' loads on VDDD_SW ended on 49 with the SAR's own trial sequence; one with its trials shifted 3.35 ns to the SAR's timing and the replica on VDDD still ended on 45. The trim circuit now has the power block and the samplers' loads of the wake-up deck.
