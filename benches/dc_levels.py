@@ -145,9 +145,7 @@ def main(argv=None):
     jobs = [(level_deck(env, percent, code, args.step, args.window), os.path.join(folder, level_name(percent)),
              level_name(percent))
             for percent in levels]
-    # The five runs would take five cores beside the sign-off's other runs, which have one core each
-    # and precede the transistor SNDR record; at a lower priority they take what those leave.
-    results = benchkit.run_all(jobs, niceness=10)
+    results = benchkit.run_all(jobs)
 
     # figures of each level
     duty_differences = []

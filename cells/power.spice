@@ -1,6 +1,10 @@
 * Power block
 
-.subckt power pd clk clk_g rst_n ld0 ld1 ld2 ld3 ld4 ldv dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw vss
+* The supply switch and the clock gates, the part of the block that the loops see through VDDD_SW
+* and clk_g. Loop benches without the logic instantiate it alone, with rst_n high as after the
+* release; the counter and the isolation gates of the block run on VDDD and drive only the
+* logic's reset and the output pins.
+.subckt power_switch pd clk clk_g rst_n count_clk pd_n vddd vddd_sw vss
 
 * power-down enable
 Xpd_inverter pd_n pd vddd vss sg13g2_inv_1 $ smallest, pd_n only needs to be quick at release
@@ -19,6 +23,19 @@ XMheader vddd_sw header_gate vddd vddd sg13_hv_pmos w=10u l=0.4u ng=1 m=256 ad=2
 Xclock_gate clk_b clk pd_n vddd vss sg13g2_nand2_2 $ 110 ps edges into the buffer, 6 fF on the CLK pin
 Xclock_buffer clk_g clk_b vddd_sw vss sg13g2_inv_8 $ 190 fF of clock pins and wire, 180 ps edges at tt
 
+* counter clock, held low by rst_n after the release (see the counter below)
+Xcount_clock count_clk clk_b rst_n vddd vss sg13g2_nor2_1
+
+* wire load, removed when drawn
+Cheader_gate header_gate vss 60f $ gate strap along the header row
+
+.ends
+
+.subckt power pd clk clk_g rst_n ld0 ld1 ld2 ld3 ld4 ldv dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw vss
+
+* supply switch and clock gates
+Xswitch pd clk clk_g rst_n count_clk pd_n vddd vddd_sw vss power_switch
+
 * reset release counter
 * A 4-bit ripple counter on the rising edges of clk_g. It reads 15 after edge
 * 15, so the release flip-flop takes full at edge 16 and rst_n rises one
@@ -28,7 +45,6 @@ Xclock_buffer clk_g clk_b vddd_sw vss sg13g2_inv_8 $ 190 fF of clock pins and wi
 * one edge early or late when PD falls near a CLK edge. Apart from the clock
 * gate, every always-on cell is the smallest of its kind, because its leakage
 * counts against the always-on budget.
-Xcount_clock count_clk clk_b rst_n vddd vss sg13g2_nor2_1
 Xbit0 q0 count_clk q0_n pd_n vddd vss sg13g2_dfrbpq_1
 Xbit0_inverter q0_n q0 vddd vss sg13g2_inv_1
 Xbit1 q1 q0_n q1_n pd_n vddd vss sg13g2_dfrbpq_1
@@ -52,8 +68,7 @@ Xisolate3 dout3 ld3 pd_n vddd vss sg13g2_and2_1
 Xisolate4 dout4 ld4 pd_n vddd vss sg13g2_and2_1
 Xisolate_valid dvalid ldv pd_n vddd vss sg13g2_and2_1
 
-* wire loads, removed when drawn
-Cheader_gate header_gate vss 60f $ gate strap along the header row
+* wire load, removed when drawn
 Cpd_n pd_n vss 20f $ pd_n to the counter, clock gate and output pins
 
 .ends

@@ -145,12 +145,12 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - L1
      - ``dc_levels`` ran the five levels in one transient, the later ones measured 15 cycles after a 1 ns step over 100 cycles, while the specification runs each level separately with 32 cycles of settling and 200 measured.
      - high
-     - One trim search a corner at zero input, then each level as a run of its own, side by side: released from power-down at the found code with both inputs 10 mV below VTHR while the bias wakes, stepped to the level at 130 ns, 32 cycles of settling and 200 measured, duty over whole pulses. ``dc_levels`` prints the step time and the cycles of each level.
+     - One trim search a corner at zero input, then each level as a run of its own, side by side: active from its operating point at the found code with both inputs 10 mV below VTHR, so the loops are idle with the bias settled, stepped to the level from 2 to 3 ns, 32 cycles of settling and 200 measured, duty over whole pulses. ``dc_levels`` prints the step time and the cycles of each level.
      - ``dc_levels`` at every corner (rows ``linearity_typical``, ``linearity``, ``rate_linearity``, ``refires``). ``doc/failures.md`` (DC levels in one transient) shows from the tt run that 32 cycles are enough.
    * - L5
      - The whole run took about 470 CPU-minutes, a third of it in ``offset`` with the co-simulated SAR, and extraction, the model's block runs and the flow are still to come.
      - high
-     - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
+     - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; the trim circuit holds the power block's supply switch and clock gates (``power_switch``) without its reset counter and output isolation, which cost 30 % of a loop run's time and have no path to the loops; CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
      - ``make test`` prints the CPU table of every configuration (``tools/cpu_table.py``), and the README records the last one.
    * - L7
      - ``calibration_drift`` moved from 0.64 % to 0.90 % (limit 1 %) when only the order of the deck's elements changed.

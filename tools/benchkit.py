@@ -42,7 +42,7 @@ def include(*names):
     return "\n".join(f".include {os.path.join(ROOT, 'benches', 'include', name + '.spice')}" for name in names)
 
 
-def _start(deck_text, folder, stem, may_fail=(), niceness=0):
+def _start(deck_text, folder, stem, may_fail=()):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, stem + ".sp")
     log = os.path.join(folder, stem + ".log")
@@ -50,8 +50,7 @@ def _start(deck_text, folder, stem, may_fail=(), niceness=0):
         handle.write(deck_text)
     print(f"benchkit: running {stem}", flush=True)
     handle = open(log, "w", encoding="ascii", errors="replace")
-    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                               preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     return process, handle, log, stem, time.monotonic(), tuple(may_fail)
 
 
@@ -93,13 +92,12 @@ def run(deck_text, folder, stem, may_fail=()):
     return _finish(_start(deck_text, folder, stem, may_fail))
 
 
-def run_all(jobs, niceness=0):
+def run_all(jobs):
     """Run decks side by side, each (deck text, folder, stem[, may_fail]); return their (log text, run time) in order.
 
-    Every run is waited for before a failed one stops the bench, so that none is left running. A
-    niceness above 0 lets the other runs of a sign-off run, one core each, go first.
+    Every run is waited for before a failed one stops the bench, so that none is left running.
     """
-    started = [_start(*job, niceness=niceness) for job in jobs]
+    started = [_start(*job) for job in jobs]
     results, failure = [], None
     for one in started:
         try:

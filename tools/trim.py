@@ -84,7 +84,10 @@ Xloops {inp} {inn} vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code
 + {taps_p}
 + {taps_n}
 + xp xn pulsep pulsen vddd_sw vdda 0 loops
-Xpower pd clk clk_g rst_n 0 0 0 0 0 0 dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw 0 power
+
+* The power block's supply switch and clock gates, with rst_n high as after the release. Its reset
+* counter and output isolation, on VDDD and with no path to the loops, took 30 % of the run time.
+Xpower pd clk clk_g vddd count_clk pd_n vddd vddd_sw 0 power_switch
 
 * Each tap carries the load of its sampler (the replica's tap load: D input and tap wire), because
 * the bench samples the taps ideally. Clocked flip-flops on the last taps cost a third more run

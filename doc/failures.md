@@ -195,3 +195,10 @@ The bench now stops the clock at 150.5 ns, after the SAR, and does not restart i
 | ff_hot, clock through both windows, restarted in phase at 1150 ns | 114 | 0.99279 / 0.99302 | 0.99252 / 0.99258 | 0.043504 | 18.4 min |
 
 CPU is user time, with other runs on most of the eight cores. The three corners take 28 CPU minutes, of which the calibration is about three quarters (480 s of 637 s at ff_hot, with 87 s and 68 s for the windows and 2 s for the idle stretch). The clocked run moved the figure by 0.011 %, so the clock restart is not needed for the row. Mismatch samples were not run, nor was the full deck with its idle stretch at the 20 ps limit.
+
+## Loop benches spent a third of their time in the power block's counter
+The trim circuit of the loop benches (dc_levels, offset, sndr_tran and the trim deck of wakeup) held the whole power block for its header and clock gate. Its reset counter and output isolation, five flip-flops and seven gates on VDDD, have no path to the loops: they drive only rst_n and the output pins, which those benches leave open. A 60 ns stretch of the +45 % level run at tt (code 105, run alone) took 113 s of CPU with the whole block and 79 s with the header, clock gate, clock buffer and counter clock gate alone, with the same 1,238 accepted points. Solver options did not help. Against the 113 s of the whole block, Gear integration took 142 s, the default tolerances 117 s, bypass 117 s and the sparse solver without KLU 150 s; against the 79 s of the switch alone, abstol 1e-9 took 74 s with nearly the same 6,332 iterations, and chgtol 1e-15 took 112 s with 47 % more points.
+
+The block now holds its supply switch and clock gates as the subcircuit power_switch, and the trim circuit instantiates that part alone, with rst_n high as after the release. The full block, which the wake-up, drift, conversion, active and power-down benches use, is the same circuit as before. In that 60 ns stretch the first pulse moved by 38 ps: X sits within 0.3 mV of the comparator's trip for about a nanosecond at that ramp, so a few ps of change in the clock buffer's edges into VDDD_SW moves the decision. dc_levels at tt (`signoff sim ... dc_levels --corner tt`) then read code 105 as before, linearity 0.0808 % against 0.0969 % in the clean-clone CI of 8b1ae5b, duty differences within 0.04 % of span of that run's at every level, no refire, and 46.5 CPU minutes against 61.5.
+
+The DC level runs had also run at niceness 10 so that the sign-off's other runs went first. The CI of 812446e, the first with that priority, failed after 4,680 s; the part of its output on record ends with the open list and does not show which check failed. With the five level runs of each corner starved behind seven runs at normal priority, a dc_levels run can exceed its 60-minute time-out, and the priority was removed.
