@@ -66,6 +66,14 @@ def test_circuit_text():
         assert f"rc{bit} c{bit}0 code{bit} 1k" in text
 
 
+def test_active_start_has_whole_power_block():
+    # the level runs start active from their operating point, which needs the whole block at ss_cold
+    text = trim.circuit(code=105, cal=0, wake=0)
+    assert re.search(r"^Xpower pd clk clk_g rst_n( 0){6} .* vddd vddd_sw 0 power$", text, re.M)
+    assert "power_switch" not in text
+    assert ".param code=105 cal=0 wake=0" in text
+
+
 def test_code_sources_decode_every_code():
     # evaluate the bit expressions of the deck as ngspice would
     text = trim.circuit()

@@ -57,10 +57,20 @@ def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1):
     inp and inn are the loop inputs, which the loops convert from the release on, through the
     search too. code, cal and wake set the starting code, the replica's enable and whether
     power-down is released at 2 ns (1) or the loops are active from the operating point (0).
+    A release holds the power block's switch and clock gates alone, an active start the whole block.
     """
     bits = "\n".join(
         f"vc{bit} c{bit}0 0 {{vddd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n"
         f"rc{bit} c{bit}0 code{bit} 1k" for bit in range(BITS))
+    if wake:
+        power = ("* The power block's supply switch and clock gates, with rst_n high as after the release. Its\n"
+                 "* reset counter and output isolation, on VDDD and with no path to the loops, took 30 % of the\n"
+                 "* run time.\n"
+                 "Xpower pd clk clk_g vddd count_clk pd_n vddd vddd_sw 0 power_switch")
+    else:
+        power = ("* The whole power block: with the switch alone, the operating point of the active loops did\n"
+                 "* not converge at ss_cold.\n"
+                 "Xpower pd clk clk_g rst_n 0 0 0 0 0 0 dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw 0 power")
     taps_p = " ".join(f"op{tap}" for tap in range(1, 16))
     taps_n = " ".join(f"on{tap}" for tap in range(1, 16))
     loads = "\n".join(f"Xtl{side}{tap} o{side}{tap} vddd_sw 0 tapload" for side in "pn" for tap in range(1, 16))
@@ -85,9 +95,7 @@ Xloops {inp} {inn} vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code
 + {taps_n}
 + xp xn pulsep pulsen vddd_sw vdda 0 loops
 
-* The power block's supply switch and clock gates, with rst_n high as after the release. Its reset
-* counter and output isolation, on VDDD and with no path to the loops, took 30 % of the run time.
-Xpower pd clk clk_g vddd count_clk pd_n vddd vddd_sw 0 power_switch
+{power}
 
 * Each tap carries the load of its sampler (the replica's tap load: D input and tap wire), because
 * the bench samples the taps ideally. Clocked flip-flops on the last taps cost a third more run
