@@ -150,7 +150,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - L5
      - The whole run took about 470 CPU-minutes, a third of it in ``offset`` with the co-simulated SAR, and extraction, the model's block runs and the flow are still to come.
      - high
-     - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; the trim circuit holds the power block's supply switch and clock gates (``power_switch``) without its reset counter and output isolation, which cost 30 % of a loop run's time and have no path to the loops; CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
+     - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; the trim circuit of the runs that start in power-down holds the power block's supply switch and clock gates (``power_switch``) without its reset counter and output isolation, which cost 30 % of a loop run's time and have no path to the loops (the DC level runs keep the whole block for their operating point); CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
      - ``make test`` prints the CPU table of every configuration (``tools/cpu_table.py``), and the README records the last one.
    * - L7
      - ``calibration_drift`` moved from 0.64 % to 0.90 % (limit 1 %) when only the order of the deck's elements changed.

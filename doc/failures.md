@@ -199,8 +199,8 @@ CPU is user time, with other runs on most of the eight cores. The three corners 
 ## Loop benches spent a third of their time in the power block's counter
 The trim circuit of the loop benches (dc_levels, offset, sndr_tran and the trim deck of wakeup) held the whole power block for its header and clock gate. Its reset counter and output isolation, five flip-flops and seven gates on VDDD, have no path to the loops: they drive only rst_n and the output pins, which those benches leave open. A 60 ns stretch of the +45 % level run at tt (code 105, run alone) took 113 s of CPU with the whole block and 79 s with the header, clock gate, clock buffer and counter clock gate alone, with the same 1,238 accepted points. Solver options did not help. Against the 113 s of the whole block, Gear integration took 142 s, the default tolerances 117 s, bypass 117 s and the sparse solver without KLU 150 s; against the 79 s of the switch alone, abstol 1e-9 took 74 s with nearly the same 6,332 iterations, and chgtol 1e-15 took 112 s with 47 % more points.
 
-The block now holds its supply switch and clock gates as the subcircuit power_switch, and the trim circuit instantiates that part alone, with rst_n high as after the release, wherever the run starts in power-down (the trim searches of dc_levels and wakeup, and every run of offset and sndr_tran). The full block, which the wake-up, drift, conversion, active and power-down benches use, is the same circuit as before. In that 60 ns stretch the first pulse moved by 38 ps: X sits within 0.3 mV of the comparator's trip for about a nanosecond at that ramp, so a few ps of change in the clock buffer's edges into VDDD_SW moves the decision. dc_levels at tt (`signoff sim ... dc_levels --corner tt`) with the switch alone in its level runs read code 105 as before, linearity 0.0808 % against 0.0969 % in the clean-clone CI of 8b1ae5b, duty differences within 0.04 % of span of that run's at every level, no refire, and 46.5 CPU minutes against 61.5. In the clean-clone CI of c8a17a4, though, every level run at ss_cold failed: the operating point of the active loops, from which a level run starts, did not converge (gmin stepping, source stepping and the transient operating point all failed), while the same deck with the whole block converged in 8 s. Neither a shunt of 1 TOhm on every node, more gmin and source steps, the sparse solver without KLU, rst_n low, nor a nodeset of the replica's nodes from the whole block's solution made it converge. The level runs, which start active from their operating point, keep the whole block; the runs that start in power-down, whose operating point has one solution, hold the switch alone.
+The block now holds its supply switch and clock gates as the subcircuit power_switch, and the trim circuit instantiates that part alone, with rst_n high as after the release, wherever the run starts in power-down (the trim searches of dc_levels and wakeup, and every run of offset and sndr_tran). The full block, which the wake-up, drift, conversion, active and power-down benches use, is the same circuit as before. In that 60 ns stretch the first pulse moved by 38 ps: X sits within 0.3 mV of the comparator's trip for about a nanosecond at that ramp, so a few ps of change in the clock buffer's edges into VDDD_SW moves the decision. dc_levels at tt (`signoff sim ... dc_levels --corner tt`) with the switch alone in its level runs read code 105 as before, linearity 0.0808 % against 0.0969 % in the clean-clone CI of 8b1ae5b, duty differences within 0.04 % of span of that run's at every level, no refire, and 46.5 CPU minutes against 61.5. In the clean-clone CI of c8a17a4, though, every level run at ss_cold failed: the operating point of the active loops, from which a level run starts, did not converge (gmin stepping, source stepping and the transient operating point all failed), while the same deck with the whole block converged in 8 s. Neither a shunt of 1 TOhm on every node, more gmin and source steps, the sparse solver without KLU, rst_n low, nor a nodeset of the replica's nodes from the whole block's solution made it converge. The level runs, which start active from their operating point, keep the whole block; the runs that start in power-down, whose operating point has one solution, hold the switch alone. A nodeset of all 563 nodes from the whole block's solution made the switch alone converge in 0.9 s in a scratch run; the bench does not do that yet. The clean-clone CI of cdd3aac then took 497 CPU minutes of runs against 593 in that of 8b1ae5b: offset 88 against 117, sndr_tran 35 against 50, the wake-ups with their trim searches 40 against 47, and dc_levels 168 against 183.
 
 The DC level runs had also run at niceness 10 so that the sign-off's other runs went first. The CI of 812446e, the first with that priority, failed after 4,680 s; the part of its output on record ends with the open list and does not show which check failed. With the five level runs of each corner starved behind seven runs at normal priority, a dc_levels run can exceed its 60-minute time-out, and the priority was removed.
 
-With the switch alone, the transistor SNDR record at tt (`signoff sim ... sndr_tran --corner tt`, 1024 samples, code 105, no refire) read 47.41 dB with H3 at -49.9 dBc, against 51.10 dB and -53.6 dBc in the clean-clone CI of 8b1ae5b. During the record the two circuits are the same: the counter of the whole block stops 16 clock edges after the release, before the first trial of the search, and from then on its nodes are static. The two runs differ only in the first 32 ns, which sets the loops on another path through the same search and record. A single 1024-sample record at the 50 ps step therefore moves by several dB with the path (doc/sndr_corners.md names the step as not converged), and the 0.4 dB above the 47 dB row is within that spread. A record at a finer step, which would separate the circuit's own SNDR from the step's error, was not run.
+With the switch alone, the transistor SNDR record at tt (`signoff sim ... sndr_tran --corner tt` and the clean-clone CI of cdd3aac, 1024 samples, code 105, no refire) read 47.41 dB with H3 at -49.9 dBc, against 51.10 dB and -53.6 dBc in the clean-clone CI of 8b1ae5b. During the record the two circuits are the same: the counter of the whole block stops 16 clock edges after the release, before the first trial of the search, and from then on its nodes are static. The two runs differ only in the first 32 ns, which sets the loops on another path through the same search and record. A single 1024-sample record at the 50 ps step therefore moves by several dB with the path (doc/sndr_corners.md names the step as not converged), and the 0.4 dB above the 47 dB row is within that spread. A record at a finer step, which would separate the circuit's own SNDR from the step's error, was not run.
