@@ -38,13 +38,15 @@ vfine vfine 0 pwl(0 {centre-fine_span} {tf1} {centre-fine_span} {tf1+1p} {centre
 
 * loop shapes: from 20 mV below to 5 mV above, then back down
 * A rises at 2 mV/ns and falls at 7.5 mV/ns, B rises at 7.5 mV/ns and falls at 15 mV/ns.
+* A starts 10 ns after the operating point and B 10 ns after A ends (A ends by 26 ns and B by
+* 41 ns at any trip point), because the 10 ps step of this run costs as much idle as busy.
 .param ra=2e6 fa=7.5e6 rb=7.5e6 fb=15e6
-.param ta1=30n ta2={ta1+(peak_up-start_up)/ra} ta3={ta2+(peak_down-start_down)/fa}
-.param tb1=70n tb2={tb1+(peak_up-start_up)/rb} tb3={tb2+(peak_down-start_down)/fb}
+.param ta1=10n ta2={ta1+(peak_up-start_up)/ra} ta3={ta2+(peak_down-start_down)/fa}
+.param tb1={ta3+10n} tb2={tb1+(peak_up-start_up)/rb} tb3={tb2+(peak_down-start_down)/fb}
 vshape vshape 0 pwl(0 {start_up} {ta1} {start_up} {ta1+1p} {start_up+tau*ra} {ta2} {peak_up+tau*ra}
 + {ta2+1p} {peak_down-tau*fa} {ta3} {start_down-tau*fa} {ta3+1p} {start_down} {tb1} {start_up}
 + {tb1+1p} {start_up+tau*rb} {tb2} {peak_up+tau*rb} {tb2+1p} {peak_down-tau*fb} {tb3} {start_down-tau*fb}
-+ {tb3+1p} {start_down} 100n {start_down})
++ {tb3+1p} {start_down} 52n {start_down})
 
 * select the drive through 50 ohm, as the bench sources of the macro
 bdrive vdrive 0 v = {mode} < 0.5 ? v(vcoarse) : ({mode} < 1.5 ? v(vfine) : ({mode} < 2.5 ? v(vshape) : {centre}))
@@ -117,15 +119,15 @@ alterparam mode=2
 reset
 
 * run the loop shapes
-tran 10p 100n 0 10p
-meas tran x_up_a when v(x)=$trip_up_v rise=1 from=25n
-meas tran t_up_a when v(trig)=$half_v rise=1 from=25n
-meas tran x_down_a when v(x)=$trip_down_v fall=1 from=25n
-meas tran t_down_a when v(trig)=$half_v fall=1 from=25n
-meas tran x_up_b when v(x)=$trip_up_v rise=1 from=65n
-meas tran t_up_b when v(trig)=$half_v rise=1 from=65n
-meas tran x_down_b when v(x)=$trip_down_v fall=1 from=65n
-meas tran t_down_b when v(trig)=$half_v fall=1 from=65n
+tran 10p 52n 0 10p
+meas tran x_up_a when v(x)=$trip_up_v rise=1 from=5n
+meas tran t_up_a when v(trig)=$half_v rise=1 from=5n
+meas tran x_down_a when v(x)=$trip_down_v fall=1 from=5n
+meas tran t_down_a when v(trig)=$half_v fall=1 from=5n
+meas tran x_up_b when v(x)=$trip_up_v rise=1 from=31n
+meas tran t_up_b when v(trig)=$half_v rise=1 from=31n
+meas tran x_down_b when v(x)=$trip_down_v fall=1 from=31n
+meas tran t_down_b when v(trig)=$half_v fall=1 from=31n
 
 * check the slopes that X made through the trip points, over 0.5 ns on each side
 foreach crossing x_up_a x_down_a x_up_b x_down_b

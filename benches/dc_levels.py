@@ -4,11 +4,15 @@
 import argparse
 import os
 import sys
+import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import benchkit  # noqa: E402
 import pfm_measure as measure  # noqa: E402
 import trim  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sndr_tran  # noqa: E402
 
 LEVELS_PCT = [-90, -45, 0, 45, 90]
 FULL_SCALE = 0.15
@@ -21,7 +25,9 @@ WINDOW_CYCLES = 200
 # VTHR, so the loops are idle and X sits there with the bias settled, and then the inputs step to
 # the level. X starts from just below VTHR, so no wake-up burst precedes the 32 settling cycles.
 # With X preset and the inputs at the level, the operating point did not converge at ss_cold, and a
-# release from power-down needs about 140 ns there for the comparator tail line.
+# release from power-down needs about 140 ns there for the comparator tail line. The level runs hold
+# the power block's switch alone; their operating point starts from that of the whole block, which
+# one op-only run a corner finds, because the switch's alone did not converge at ss_cold.
 QUIET_INPUT = 0.29
 LEVEL_STEP = 2e-9
 STEP_RAMP = 1e-9
@@ -72,13 +78,32 @@ def trim_deck(env, step=STEP):
     ])
 
 
-def level_deck(env, percent, code, step=STEP, window=WINDOW_CYCLES):
-    """One level: idle from the operating point at the found code, then the level, 32 cycles settling and 200 measured."""
+def op_deck(env, code):
+    """The idle loops' operating point at the found code with the whole power block, printed for the level runs."""
+    return "\n".join(trim.head(env, f"dc_levels: operating point at code {code}, whole power block", code=code,
+                               cal=0, wake=0, whole_power=True) + [
+        sources(COMMON_MODE, COMMON_MODE, LEVEL_STEP),
+        ".control",
+        "set num_threads=1",
+        trim.OP_CONTROL,
+        "rusage everything",
+        ".endc",
+        ".end",
+    ])
+
+
+def level_deck(env, percent, code, nodeset, step=STEP, window=WINDOW_CYCLES):
+    """One level: idle from the operating point at the found code, then the level, 32 cycles settling and 200 measured.
+
+    nodeset holds the .nodeset lines from op_deck's solution.
+    """
     pulse_level = 0.5 * float(env["SIGNOFF_VDD"])
     clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
     vinp, vinn = level_inputs(percent)
     return "\n".join(trim.head(env, f"dc_levels: {level_name(percent)} at code {code}", code=code, cal=0, wake=0) + [
         sources(vinp, vinn, LEVEL_STEP),
+        "* the idle loops' operating point with the whole power block",
+        nodeset,
         ".control",
         "set num_threads=1",
         "set numdgt=10",
@@ -118,9 +143,33 @@ def main(argv=None):
                         help=f"measured cycles of each level (default {WINDOW_CYCLES}, as the linearity rows need)")
     parser.add_argument("--levels", default=",".join(str(level) for level in LEVELS_PCT),
                         help="levels in percent of full scale (default the five of the linearity rows)")
+    parser.add_argument("--sndr-at", default="",
+                        help="corner at which the sndr_tran record runs beside the levels, started before the trim "
+                             "search so that the longest run of the sign-off starts first (default none)")
+    parser.add_argument("--sndr-samples", type=int, default=1024, help="codes in that record (default 1024)")
     args = parser.parse_args(argv)
     env = benchkit.environment()
     folder = env["SIGNOFF_DIR"]
+    if env["SIGNOFF_CORNER"] != args.sndr_at:
+        return levels_main(args, env, folder)
+
+    # the SNDR record in its own folder, side by side with the trim search and the levels
+    started = time.monotonic()
+    record_folder = os.path.join(folder, "sndr")
+    job, cycles = sndr_tran.record_job(env, record_folder, args.sndr_samples, args.step)
+    record = benchkit.start(*job)
+    try:
+        levels_main(args, env, folder)
+    except BaseException:
+        benchkit.abandon(record)
+        raise
+    log, _ = benchkit.finish(record)
+    sndr_tran.report(env, record_folder, log, cycles, args.sndr_samples, time.monotonic() - started, prefix="sndr_")
+    return 0
+
+
+def levels_main(args, env, folder):
+    """The trim search, the operating point and the level runs, with their figures."""
     try:
         levels = sorted(int(text) for text in args.levels.split(","))
     except ValueError:
@@ -139,11 +188,20 @@ def main(argv=None):
         raise SystemExit(f"dc_levels: {error}")
     print(f"dc_levels: trim search found code {code}", flush=True)
 
-    # each level a run of its own, side by side
+    # the idle loops' operating point with the whole power block, once for the five levels
     if args.window < 2:
         raise SystemExit(f"dc_levels: a window of {args.window} cycles holds no whole pulse")
-    jobs = [(level_deck(env, percent, code, args.step, args.window), os.path.join(folder, level_name(percent)),
-             level_name(percent))
+    log, _ = benchkit.run(op_deck(env, code), os.path.join(folder, "op"), "op")
+    try:
+        nodeset = trim.nodeset_lines(trim.operating_point(log))
+    except trim.TrimError as error:
+        raise SystemExit(f"dc_levels: {error}")
+    print(f"dc_levels: {nodeset.count(chr(10)) + 1} node voltages of the whole block's operating point "
+          "seed the level runs", flush=True)
+
+    # each level a run of its own, side by side
+    jobs = [(level_deck(env, percent, code, nodeset, args.step, args.window),
+             os.path.join(folder, level_name(percent)), level_name(percent))
             for percent in levels]
     results = benchkit.run_all(jobs)
 
@@ -157,6 +215,9 @@ def main(argv=None):
         if "Transient op" in log:
             raise SystemExit(f"dc_levels: {name}: the operating point did not converge, so the run did not "
                              "start from the idle loops")
+        if "Nodeset on non-existent node" in log:
+            raise SystemExit(f"dc_levels: {name}: a node of the whole block's operating point is missing from "
+                             "the level run, so the seed does not fit its circuit")
         try:
             (t0, t1), (p, n) = level_figures(log, args.window)
         except measure.MeasureError as error:

@@ -27,6 +27,7 @@ RECORD_START = trim.END + 16e-9
 # 50 ps largest step: at 100 ps the same bench read 43.9 to 44.4 dB against 47.9 dB (tt)
 STEP = "50p"
 TAPS = 15
+STEM = "sndr_tran"
 
 # Tap edges this close to a sample instant may be read one sample off through interpolation.
 CLOSE_EDGE = 5e-12
@@ -95,27 +96,26 @@ def measure_record(path, cycles, samples, level, clock_level=None):
     return result, codes, refires, close
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="transistor SNDR of both loops")
-    parser.add_argument("--samples", type=int, default=1024, help="codes in the record (default 1024)")
-    parser.add_argument("--step", default=STEP, help=f"largest time step (default {STEP})")
-    args = parser.parse_args(argv)
-    env = benchkit.environment()
-    folder = env["SIGNOFF_DIR"]
-    stem = "sndr_tran"
-    start = time.monotonic()
+def record_job(env, folder, samples, step=STEP):
+    """The deck that trims and records the tone in one run, as a job for benchkit, and the tone's cycles.
 
-    # pick a coherent tone
+    Prints the tone it applies.
+    """
     try:
-        cycles = spectrum.coherent_cycles(args.samples, RATE, TONE)
+        cycles = spectrum.coherent_cycles(samples, RATE, TONE)
     except measure.MeasureError as error:
         raise SystemExit(f"sndr_tran: {error}")
-    frequency = cycles * RATE / args.samples
-    print(f"sndr_tran: {cycles} cycles in {args.samples} samples, {frequency / 1e6:.4f} MHz, "
+    frequency = cycles * RATE / samples
+    print(f"sndr_tran: {cycles} cycles in {samples} samples, {frequency / 1e6:.4f} MHz, "
           f"amplitude {AMPLITUDE} V a side", flush=True)
+    return (deck(env, cycles, samples, STEM, step), folder, STEM), cycles
 
-    # trim and convert the tone in one run
-    log, elapsed = benchkit.run(deck(env, cycles, args.samples, stem, args.step), folder, stem)
+
+def report(env, folder, log, cycles, samples, seconds, prefix=""):
+    """Print the record's figures from the finished run's log and written record.
+
+    Each name but sndr_db carries prefix, so that a bench that prints its own code can hold the record too.
+    """
     try:
         code = trim.found_code(log)
     except trim.TrimError as error:
@@ -123,28 +123,40 @@ def main(argv=None):
     marks = benchkit.elapsed_marks(log)
     if len(marks) != 2:
         raise SystemExit(f"sndr_tran: the log holds {len(marks)} run-time marks instead of 2")
-
-    # measure the record
     level = 0.5 * float(env["SIGNOFF_VDD"])
     clock_level = 0.5 * float(env["SIGNOFF_VDDD"])
     try:
-        result, codes, refires, close = measure_record(os.path.join(folder, stem + ".txt"), cycles, args.samples,
+        result, codes, refires, close = measure_record(os.path.join(folder, STEM + ".txt"), cycles, samples,
                                                        level, clock_level)
     except measure.MeasureError as error:
         raise SystemExit(f"sndr_tran: {error}")
-
-    print(f"code = {code}")
-    print(f"tone_mhz = {frequency / 1e6:.5f}")
-    print(f"samples = {args.samples}")
-    print(f"mean_code = {codes.mean():.4f}")
+    print(f"{prefix}code = {code}")
+    print(f"{prefix}tone_mhz = {cycles * RATE / samples / 1e6:.5f}")
+    print(f"{prefix}samples = {samples}")
+    print(f"{prefix}mean_code = {codes.mean():.4f}")
     print(f"sndr_db = {result.sndr_db:.2f}")
-    print(f"h2_dbc = {result.h2_dbc:.2f}")
-    print(f"h3_dbc = {result.h3_dbc:.2f}")
-    print(f"refires_p = {refires[0]}")
-    print(f"refires_n = {refires[1]}")
-    print(f"close_edges = {close}")
-    print(f"trim_s = {marks[0]:.0f}")
-    print(f"runtime_s = {time.monotonic() - start:.0f}")
+    print(f"{prefix}h2_dbc = {result.h2_dbc:.2f}")
+    print(f"{prefix}h3_dbc = {result.h3_dbc:.2f}")
+    print(f"{prefix}refires_p = {refires[0]}")
+    print(f"{prefix}refires_n = {refires[1]}")
+    print(f"{prefix}close_edges = {close}")
+    print(f"{prefix}trim_s = {marks[0]:.0f}")
+    print(f"{prefix}runtime_s = {seconds:.0f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor SNDR of both loops")
+    parser.add_argument("--samples", type=int, default=1024, help="codes in the record (default 1024)")
+    parser.add_argument("--step", default=STEP, help=f"largest time step (default {STEP})")
+    args = parser.parse_args(argv)
+    env = benchkit.environment()
+    folder = env["SIGNOFF_DIR"]
+    start = time.monotonic()
+
+    # trim and convert the tone in one run
+    job, cycles = record_job(env, folder, args.samples, args.step)
+    log, _ = benchkit.run(*job)
+    report(env, folder, log, cycles, args.samples, time.monotonic() - start)
     return 0
 
 

@@ -111,7 +111,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - The first comparator started the pulse about 2 ns after X crossed VTHR and released its output 1.1 to 2.1 ns after X fell back, so a third of the pulses fired again on a stale trigger and both loops converted a sine at 29 to 33 dB.
      - critical
      - A new comparator: PMOS pair with diode loads and a light cross pair, four resistor-loaded current-mode stages (the first an NMOS pair on the diode loads' level, the last two with a lead network) and a mirror output stage, at 0.25 to 0.56 ns each way.
-     - ``comparator`` at every corner with five samples: delay from the sample's own trip point at 2 and 7.5 mV/ns rising and 7.5 and 15 mV/ns falling, at most 0.7 ns (rows ``comparator_rise_2``, ``comparator_rise_7p5``, ``comparator_fall_7p5``, ``comparator_fall_15``). ``dc_levels`` at every corner: no refires (row ``refires``). ``sndr_tran`` at tt: at least 47 dB (row ``sndr_transistor_typical``), and ``make sndr-corners`` at every corner with 2048 samples.
+     - ``comparator`` at every corner with five samples: delay from the sample's own trip point at 2 and 7.5 mV/ns rising and 7.5 and 15 mV/ns falling, at most 0.7 ns (rows ``comparator_rise_2``, ``comparator_rise_7p5``, ``comparator_fall_7p5``, ``comparator_fall_15``). ``dc_levels`` at every corner: no refires (row ``refires``). ``sndr_tran`` inside ``dc_levels`` at tt: at least 47 dB (row ``sndr_transistor_typical``), and ``make sndr-corners`` at every corner with 2048 samples.
    * - W1
      - A delay measured from VTHR fails on the comparator's offset, which the loop does not see, and a refire count of 0 passes at 1 ps of slack.
      - high
@@ -150,7 +150,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
    * - L5
      - The whole run took about 470 CPU-minutes, a third of it in ``offset`` with the co-simulated SAR, and extraction, the model's block runs and the flow are still to come.
      - high
-     - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; the trim circuit of the runs that start in power-down holds the power block's supply switch and clock gates (``power_switch``) without its reset counter and output isolation, which cost 30 % of a loop run's time and have no path to the loops (the DC level runs keep the whole block for their operating point); CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
+     - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; the trim circuit of the loop benches holds the power block's supply switch and clock gates (``power_switch``) without its reset counter and output isolation, which cost 30 % of a release's run time and have no path to the loops (the DC level runs start from a nodeset of the whole block's operating point); ``dc_levels`` at tt, the sign-off's first run, starts the ``sndr_tran`` record beside its own runs, and the comparator bench's loop shapes run without the idle stretches that its 10 ps step made as costly as the shapes; CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
      - ``make test`` prints the CPU table of every configuration (``tools/cpu_table.py``), and the README records the last one.
    * - L7
      - ``calibration_drift`` moved from 0.64 % to 0.90 % (limit 1 %) when only the order of the deck's elements changed.

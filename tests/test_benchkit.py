@@ -66,3 +66,45 @@ def test_crossing_list_keeps_labels_apart():
 def test_elapsed_marks():
     log = "Total elapsed time (seconds) = 12.5 \nother\nTotal elapsed time (seconds) = 40.25\n"
     assert benchkit.elapsed_marks(log) == [12.5, 40.25]
+
+
+LONG_DECK = """\
+a run long enough to be stopped
+v1 a 0 sin(0 1 1g)
+r1 a 0 1k
+.control
+tran 1f 1u
+.endc
+.end
+"""
+
+SHORT_DECK = """\
+a short run
+v1 a 0 dc 1
+r1 a 0 1k
+.control
+op
+print v(a)
+.endc
+.end
+"""
+
+
+def test_start_finish_and_abandon(tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, and the runs need it")
+    long_run = benchkit.start(LONG_DECK, str(tmp_path / "long"), "long")
+    short_run = benchkit.start(SHORT_DECK, str(tmp_path / "short"), "short")
+    log, _ = benchkit.finish(short_run)
+    assert benchkit.printed_values(log, "v(a)") == [1.0]
+    benchkit.abandon(long_run)
+    assert long_run[0].returncode is not None
+    assert "long stopped" in capsys.readouterr().out
+
+
+def test_finish_of_a_failed_run_stops_the_bench(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, and the runs need it")
+    broken = benchkit.start(SHORT_DECK.replace("r1 a 0 1k", "r1 a 0 nonsense"), str(tmp_path / "b"), "b")
+    with pytest.raises(SystemExit, match="b failed"):
+        benchkit.finish(broken)

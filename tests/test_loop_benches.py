@@ -61,11 +61,22 @@ def test_level_garbled_log_fails():
 
 def test_level_deck_starts_idle_then_steps_to_the_level():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}
-    text = dc_levels.level_deck(env, -90, 77)
+    text = dc_levels.level_deck(env, -90, 77, ".nodeset v(xloops.xloopp.x)=0.44")
     assert ".param code=77 cal=0 wake=0" in text
+    assert "power_switch" in text
+    assert text.index(".nodeset v(xloops.xloopp.x)=0.44") < text.index(".control")
     assert "vlevp inp0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.315000)" in text
     assert "vlevn inn0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.585000)" in text
     assert "tran 50p 4.7e-07 0 50p" in text
+
+
+def test_op_deck_holds_the_whole_power_block_at_the_quiet_inputs():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}
+    text = dc_levels.op_deck(env, 77)
+    assert ".param code=77 cal=0 wake=0" in text
+    assert "power_switch" not in text and " power\n" in text
+    assert "vlevp inp0 0 pwl(0 0.29 2e-09 0.29" in text
+    assert "print all" in text and "tran " not in text
 
 
 def test_tie_is_zero_on_equal_codes():
@@ -82,3 +93,48 @@ def test_shorter_window_for_the_first_look():
     assert t0 == pytest.approx(69 * NS)
     assert t1 == pytest.approx(269 * NS)
     assert dc_levels.stop_time(100) == pytest.approx(270e-9)
+
+
+# the SNDR record that dc_levels starts at one corner
+
+def record_calls(monkeypatch, corner, levels_fail=False):
+    calls = []
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "/nowhere", "SIGNOFF_VDD": "1.2",
+           "SIGNOFF_VDDD": "1.2", "SIGNOFF_CORNER": corner}
+    monkeypatch.setattr(dc_levels.benchkit, "environment", lambda: env)
+
+    def levels(args, env, folder):
+        calls.append("levels")
+        if levels_fail:
+            raise SystemExit("dc_levels: a level failed")
+    monkeypatch.setattr(dc_levels, "levels_main", levels)
+    monkeypatch.setattr(dc_levels.sndr_tran, "record_job", lambda env, folder, samples, step: (
+        calls.append(f"job {folder} {samples} {step}") or (("deck", folder, "sndr_tran"), 5)))
+    monkeypatch.setattr(dc_levels.benchkit, "start", lambda *job: calls.append("start") or "run")
+    monkeypatch.setattr(dc_levels.benchkit, "finish", lambda run: calls.append("finish") or ("log", 1.0))
+    monkeypatch.setattr(dc_levels.benchkit, "abandon", lambda run: calls.append("abandon"))
+    monkeypatch.setattr(dc_levels.sndr_tran, "report", lambda env, folder, log, cycles, samples, seconds, prefix: (
+        calls.append(f"report {cycles} {samples} {prefix}")))
+    return calls
+
+
+def test_record_starts_before_the_levels_at_its_corner(monkeypatch):
+    calls = record_calls(monkeypatch, "tt")
+    assert dc_levels.main(["--sndr-at", "tt"]) == 0
+    assert calls == ["job /nowhere/sndr 1024 50p", "start", "levels", "finish", "report 5 1024 sndr_"]
+
+
+def test_no_record_at_other_corners(monkeypatch):
+    calls = record_calls(monkeypatch, "ss_cold")
+    dc_levels.main(["--sndr-at", "tt"])
+    assert calls == ["levels"]
+    calls = record_calls(monkeypatch, "tt")
+    dc_levels.main([])
+    assert calls == ["levels"]
+
+
+def test_failed_levels_stop_the_record(monkeypatch):
+    calls = record_calls(monkeypatch, "tt", levels_fail=True)
+    with pytest.raises(SystemExit, match="a level failed"):
+        dc_levels.main(["--sndr-at", "tt"])
+    assert calls == ["job /nowhere/sndr 1024 50p", "start", "levels", "abandon"]

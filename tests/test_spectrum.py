@@ -249,3 +249,30 @@ def test_record_missing_or_garbled(tmp_path):
     write_record(short, t, {"v(clk)": clock(t), "v(pulsep)": np.zeros_like(t), "v(pulsen)": np.zeros_like(t)})
     with pytest.raises(MeasureError, match="codes need|v\\(op1\\)"):
         sndr_tran.measure_record(short, 5, 1024, LEVEL)
+
+
+def test_report_names_with_and_without_prefix(monkeypatch, capsys):
+    import types
+
+    import sndr_tran
+
+    result = types.SimpleNamespace(sndr_db=48.25, h2_dbc=-61.0, h3_dbc=-50.5)
+    monkeypatch.setattr(sndr_tran, "measure_record",
+                        lambda *args: (result, np.array([100.0, 110.0]), [0, 1], 2))
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}
+    log = "trim_code = 105\nTotal elapsed time (seconds) = 200\nTotal elapsed time (seconds) = 1900\n"
+    sndr_tran.report(env, "/nowhere", log, 5, 1024, 2000.0, prefix="sndr_")
+    out = capsys.readouterr().out.splitlines()
+    assert "sndr_db = 48.25" in out and "sndr_code = 105" in out and "sndr_h3_dbc = -50.50" in out
+    assert "sndr_refires_n = 1" in out and "sndr_trim_s = 200" in out and "sndr_mean_code = 105.0000" in out
+    assert not any(line.startswith(("code =", "sndr_sndr")) for line in out)
+    sndr_tran.report(env, "/nowhere", log, 5, 1024, 2000.0)
+    out = capsys.readouterr().out.splitlines()
+    assert "code = 105" in out and "sndr_db = 48.25" in out and "tone_mhz = 2.44141" in out
+
+
+def test_report_without_a_trim_result_fails():
+    import sndr_tran
+
+    with pytest.raises(SystemExit, match="trim results"):
+        sndr_tran.report({"SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}, "/nowhere", "no code\n", 5, 1024, 1.0)

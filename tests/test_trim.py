@@ -66,12 +66,64 @@ def test_circuit_text():
         assert f"rc{bit} c{bit}0 code{bit} 1k" in text
 
 
-def test_active_start_has_whole_power_block():
-    # the level runs start active from their operating point, which needs the whole block at ss_cold
-    text = trim.circuit(code=105, cal=0, wake=0)
+def test_whole_power_block_on_request():
+    # the operating point that seeds the level runs holds the whole block
+    text = trim.circuit(code=105, cal=0, wake=0, whole_power=True)
     assert re.search(r"^Xpower pd clk clk_g rst_n( 0){6} .* vddd vddd_sw 0 power$", text, re.M)
     assert "power_switch" not in text
     assert ".param code=105 cal=0 wake=0" in text
+
+
+def test_active_start_has_the_switch_alone():
+    text = trim.circuit(code=105, cal=0, wake=0)
+    assert re.search(r"^Xpower pd clk clk_g vddd count_clk pd_n vddd vddd_sw 0 power_switch$", text, re.M)
+
+
+# operating point carried from the whole block to the switch alone
+
+OP_LOG = """\
+Note: some note before
+print_all_begin
+biassup = 1.080000e+00
+xloops.xloopp.x = 4.400000e-01
+xloops.xloopp.xm1.nsg13_lv_nmos#gp = 3.000000e-01
+vpd#branch = -1.000000e-12
+xpower.xbit0.q = 1.080000e+00
+xpower.xswitch.header_gate = 0.000000e+00
+rst_n = 1.080000e+00
+dout3 = 0.000000e+00
+vddd_sw = 1.079000e+00
+print_all_end
+rusage line = 3
+"""
+
+
+def test_operating_point_reads_nodes_only():
+    points = trim.operating_point(OP_LOG)
+    assert points == {"biassup": 1.08, "xloops.xloopp.x": 0.44, "xpower.xbit0.q": 1.08,
+                      "xpower.xswitch.header_gate": 0.0, "rst_n": 1.08, "dout3": 0.0, "vddd_sw": 1.079}
+
+
+def test_nodeset_leaves_out_the_power_block():
+    lines = trim.nodeset_lines(trim.operating_point(OP_LOG)).splitlines()
+    assert lines == [".nodeset v(biassup)=1.08", ".nodeset v(xloops.xloopp.x)=0.44", ".nodeset v(vddd_sw)=1.079"]
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("op failed\n", "no operating point"),
+    (OP_LOG.replace("print_all_end", ""), "no operating point"),
+    (OP_LOG.replace("4.400000e-01", "4.4x"), "not a number"),
+    (OP_LOG.replace("vddd_sw = 1.079000e+00", "vddd_sw 1.079"), "unread line"),
+    ("print_all_begin\nprint_all_end\n", "no node voltage"),
+])
+def test_operating_point_rejects(log, reason):
+    with pytest.raises(trim.TrimError, match=reason):
+        trim.operating_point(log)
+
+
+def test_nodeset_without_the_loops_fails():
+    with pytest.raises(trim.TrimError, match="no node of the loops"):
+        trim.nodeset_lines({"biassup": 1.08, "xpower.xswitch.header_gate": 0.0})
 
 
 def test_code_sources_decode_every_code():

@@ -92,6 +92,26 @@ def run(deck_text, folder, stem, may_fail=()):
     return _finish(_start(deck_text, folder, stem, may_fail))
 
 
+def start(deck_text, folder, stem, may_fail=()):
+    """Start one deck and return at once; finish() waits for it and returns (log text, run time)."""
+    return _start(deck_text, folder, stem, may_fail)
+
+
+def finish(started):
+    """Wait for a run that start() began; a failed run stops the bench, as run() does."""
+    return _finish(started)
+
+
+def abandon(started):
+    """Stop a run that start() began, when the bench fails before it needs the run's result."""
+    process, handle = started[0], started[1]
+    if process.poll() is None:
+        process.kill()
+    process.wait()
+    handle.close()
+    print(f"benchkit: {started[3]} stopped, because the bench failed before it ended", flush=True)
+
+
 def run_all(jobs):
     """Run decks side by side, each (deck text, folder, stem[, may_fail]); return their (log text, run time) in order.
 

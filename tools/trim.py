@@ -50,27 +50,34 @@ def sar_code(read_early):
     return code, trials
 
 
-def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1):
+# Nets that only the whole power block has: its reset output and isolated outputs. With the
+# switch alone, rst_n is tied to VDDD and the outputs are absent.
+WHOLE_POWER_NETS = ("rst_n", "dout0", "dout1", "dout2", "dout3", "dout4", "dvalid")
+
+
+def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1, whole_power=False):
     """Sources and the loops level for a trim search followed by a measurement.
 
     The deck includes the stimulus, which gives vdda, vddd, ibias, vthr and the clock on node clk.
     inp and inn are the loop inputs, which the loops convert from the release on, through the
     search too. code, cal and wake set the starting code, the replica's enable and whether
     power-down is released at 2 ns (1) or the loops are active from the operating point (0).
-    A release holds the power block's switch and clock gates alone, an active start the whole block.
+    The deck holds the power block's switch and clock gates alone, or with whole_power the whole
+    block, whose operating point of the active loops converges at ss_cold where the switch's alone
+    does not; nodeset_lines carries that solution over to the switch alone.
     """
     bits = "\n".join(
         f"vc{bit} c{bit}0 0 {{vddd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n"
         f"rc{bit} c{bit}0 code{bit} 1k" for bit in range(BITS))
-    if wake:
+    if whole_power:
+        power = ("* The whole power block, for the operating point of the active loops that seeds the runs\n"
+                 "* with its switch alone.\n"
+                 "Xpower pd clk clk_g rst_n 0 0 0 0 0 0 dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw 0 power")
+    else:
         power = ("* The power block's supply switch and clock gates, with rst_n high as after the release. Its\n"
                  "* reset counter and output isolation, on VDDD and with no path to the loops, took 30 % of the\n"
-                 "* run time.\n"
+                 "* run time of a release.\n"
                  "Xpower pd clk clk_g vddd count_clk pd_n vddd vddd_sw 0 power_switch")
-    else:
-        power = ("* The whole power block: with the switch alone, the operating point of the active loops did\n"
-                 "* not converge at ss_cold.\n"
-                 "Xpower pd clk clk_g rst_n 0 0 0 0 0 0 dout0 dout1 dout2 dout3 dout4 dvalid vddd vddd_sw 0 power")
     taps_p = " ".join(f"op{tap}" for tap in range(1, 16))
     taps_n = " ".join(f"on{tap}" for tap in range(1, 16))
     loads = "\n".join(f"Xtl{side}{tap} o{side}{tap} vddd_sw 0 tapload" for side in "pn" for tap in range(1, 16))
@@ -217,3 +224,53 @@ def trials(log_text):
     """Trial codes and their early readings, in the order the search printed them."""
     return [(int(float(code)), verdict == "early")
             for code, verdict in re.findall(r"^trim: code (\S+) reads (early|late)\s*$", log_text, re.MULTILINE)]
+
+
+OP_PATTERN = re.compile(r"^(\S+) = (\S+)\s*$")
+
+
+def operating_point(log_text):
+    """Node voltages that ngspice's "print all" wrote after an op, by name; a run without them is an error.
+
+    Branch currents and the models' inner nodes (names with #) are left out.
+    """
+    if "print_all_begin" not in log_text or "print_all_end" not in log_text:
+        raise TrimError("the log holds no operating point between print_all_begin and print_all_end")
+    block = log_text.split("print_all_begin", 1)[1].split("print_all_end", 1)[0]
+    points = {}
+    for line in block.splitlines():
+        if not line.strip():
+            continue
+        match = OP_PATTERN.match(line)
+        if not match:
+            raise TrimError(f"unread line in the operating point: {line.strip()}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise TrimError(f"{name} = {text} is not a number") from None
+        if "#" not in name:
+            points[name] = value
+    if not points:
+        raise TrimError("the operating point holds no node voltage")
+    return points
+
+
+def nodeset_lines(points):
+    """.nodeset lines for the deck with the power block's switch alone, from the whole block's solution.
+
+    Nodes inside the power block and the nets that only the whole block has are left out: the
+    switch's own few nodes are digital and solve from any start.
+    """
+    names = [name for name in points if not name.startswith("xpower.") and name not in WHOLE_POWER_NETS]
+    if not any(name.startswith("xloops.") for name in names):
+        raise TrimError("the operating point holds no node of the loops")
+    return "\n".join(f".nodeset v({name})={points[name]:.6g}" for name in names)
+
+
+# control lines of an op-only run whose solution operating_point reads
+OP_CONTROL = """\
+op
+echo print_all_begin
+print all
+echo print_all_end"""
