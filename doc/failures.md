@@ -206,8 +206,11 @@ The DC level runs had also run at niceness 10 so that the sign-off's other runs 
 With the switch alone, the transistor SNDR record at tt (`signoff sim ... sndr_tran --corner tt` and the clean-clone CI of cdd3aac, 1024 samples, code 105, no refire) read 47.41 dB with H3 at -49.9 dBc, against 51.10 dB and -53.6 dBc in the clean-clone CI of 8b1ae5b. During the record the two circuits are the same: the counter of the whole block stops 16 clock edges after the release, before the first trial of the search, and from then on its nodes are static. The two runs differ only in the first 32 ns, which sets the loops on another path through the same search and record. A single 1024-sample record at the 50 ps step therefore moves by several dB with the path (doc/sndr_corners.md names the step as not converged), and the 0.4 dB above the 47 dB row is within that spread. A record at a finer step, which would separate the circuit's own SNDR from the step's error, was not run.
 
 ## The sign-off's longest run started half-way through it
-signoff starts the runs in the order of the rows that use them, the specification's rows first, so the `sndr_tran` record of the project's row `sndr_transistor_typical` (33 CPU minutes, one ngspice run) started 28 minutes into the clean-clone CI of f42bf79 and ended the sign-off's runs at 62.7 minutes, while the runs queued behind it were done. `dc_levels` at tt, which the first locked row uses, is the first run of the sign-off. It now starts the record (the unchanged `sndr_tran` deck, with its own trim search at the tone) in a folder of its own before its trim search, and reads it after its level runs; the row reads `dc_levels.sndr_db`, and the `sndr_tran` bench stays for `signoff sim` and `make sndr-corners`. `signoff sim ... dc_levels --corner tt,ff_hot` read 47.41 dB at code 105, H3 at -49.88 dBc, as the CI of cdd3aac did with the same deck. A schedule of the CI's own run times on eight cores put the end of the runs at 57 minutes with the record first.
+signoff starts the runs in the order of the rows that use them, the specification's rows first, so the `sndr_tran` record of the project's row `sndr_transistor_typical` (33 CPU minutes, one ngspice run) started 28 minutes into the clean-clone CI of f42bf79 and ended the sign-off's runs at 62.7 minutes, while the runs queued behind it were done. `dc_levels` at tt, which the first locked row uses, is the first run of the sign-off. It now starts the record (the unchanged `sndr_tran` deck, with its own trim search at the tone) in a folder of its own before its trim search, and reads it after its level runs; the row reads `dc_levels.sndr_db`, and the `sndr_tran` bench stays for `signoff sim` and `make sndr-corners`. `signoff sim ... dc_levels --corner tt,ff_hot` read 47.41 dB at code 105, H3 at -49.88 dBc, as the CI of cdd3aac did with the same deck. A schedule of that CI's own run times on eight cores put the end of the specification's runs at 57 minutes with the record first.
 
 Two other runs were made cheaper without changing what they measure. The comparator bench ran its loop shapes over 100 ns at a 10 ps limit, 25 of its 38 s, while the shapes take 17 ns; the shapes now start 10 ns after the operating point and 10 ns after each other, and the run stops 10 ns after the last, 52 ns in all. At every corner and sample (`signoff sim ... comparator --corner tt,ss_cold,ff_hot`) the delays of shape A read the same as in the CI of f42bf79, those of shape B up to 1.45 ps shorter, and a run took 27 to 31 s. The DC level runs now hold the power block's switch alone too: one op-only run a corner with the whole block (11 to 21 s) finds the idle loops' operating point, and its node voltages, those inside the power block and its own output nets left out, seed the level runs as a nodeset, so the switch alone converged at ss_cold. The saving is small, since the whole block's counter stops 16 edges after the start: 513 to 580 s of CPU a level at tt against 540 to 600 s in the CI of f42bf79, 470 to 505 s at ss_cold against 496 to 529 s, and 551 to 636 s at ff_hot against 566 to 660 s. The linearity read 0.0803, 0.0646 and 0.1552 % at tt, ss_cold and ff_hot against 0.0969, 0.0578 and 0.1305 %, with no refire, since the first pulse moves with the few ps of the power block's edges (see the note above).
 
 A level run spends 91 % of its time loading the devices (750 of 820 s at tt, 9,557 accepted points and 49,624 iterations), so run time follows the devices and the iterations, not the measures. CPU time also moves with what runs beside it: the trim search at tt took 187 s in the CI of f42bf79 and 188 s in a two-corner run of `dc_levels`, but 228 s beside the `sndr_tran` record and the ff_hot runs, and the record took 2,496 s there against 2,000 s in the CI.
+
+The clean-clone CI of 88bf06e, with these three changes, ended SIGNOFF OPEN with exit 0 in 3,650 s against 4,015 s for f42bf79: the specification's runs took 57.6 minutes, the planted faults 2.7 and the sign-off 60.3, and the record ended 54 minutes in. Its runs took 467 CPU minutes against 471. The comparator bench and its faults took 20 against 39, and the DC level runs with their trim searches 131 against 154, but the runs that the changes did not touch took 25 more than in the CI of f42bf79 (calibration_drift 29 against 25, wakeup 43 against 40, the full-scale wake-ups 28 against 25, conversion 38 against 35, and the record 39 against 33). CPU time follows how many runs share the machine: eight copies of a 40 ns level run took 44 to 48 s of CPU each against 33 s for one alone, and four copies 35 to 39 s, while sixteen took no more than eight. The budget is therefore missed by 17 CPU minutes and 0.8 minutes of wall time. This was the second change made for the budget, after the switch alone in the loop runs (CI of cdd3aac, 497 CPU minutes, 72 minutes). No run that serves no row is left: every other bench's simulated time is its settling and its measured windows, and a level run spends 91 % of its time in the devices' equations.
+
