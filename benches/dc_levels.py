@@ -196,7 +196,7 @@ def levels_main(args, env, folder):
         nodeset = trim.nodeset_lines(trim.operating_point(log))
     except trim.TrimError as error:
         raise SystemExit(f"dc_levels: {error}")
-    print(f"dc_levels: {nodeset.count(chr(10)) + 1} node voltages of the whole block's operating point "
+    print(f"dc_levels: {len(nodeset.splitlines())} node voltages of the whole block's operating point "
           "seed the level runs", flush=True)
 
     # each level a run of its own, side by side

@@ -42,7 +42,8 @@ def include(*names):
     return "\n".join(f".include {os.path.join(ROOT, 'benches', 'include', name + '.spice')}" for name in names)
 
 
-def _start(deck_text, folder, stem, may_fail=()):
+def start(deck_text, folder, stem, may_fail=()):
+    """Start one deck and return at once; finish() waits for it and returns (log text, run time)."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, stem + ".sp")
     log = os.path.join(folder, stem + ".log")
@@ -60,12 +61,13 @@ def _expected(line, may_fail):
     return len(words) > 2 and words[:2] == ["Error:", "measure"] and words[2] in may_fail
 
 
-def _finish(started):
-    process, handle, log, stem, start, may_fail = started
+def finish(started):
+    """Wait for a run that start() began; a failed run stops the bench, as run() does."""
+    process, handle, log, stem, began, may_fail = started
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     handle.close()
-    elapsed = time.monotonic() - start
+    elapsed = time.monotonic() - began
     with open(log, encoding="ascii", errors="replace") as stream:
         text = stream.read()
     fatal = [line for line in text.splitlines()
@@ -89,17 +91,7 @@ def run(deck_text, folder, stem, may_fail=()):
 
     A failed measure named in may_fail does not fail the run.
     """
-    return _finish(_start(deck_text, folder, stem, may_fail))
-
-
-def start(deck_text, folder, stem, may_fail=()):
-    """Start one deck and return at once; finish() waits for it and returns (log text, run time)."""
-    return _start(deck_text, folder, stem, may_fail)
-
-
-def finish(started):
-    """Wait for a run that start() began; a failed run stops the bench, as run() does."""
-    return _finish(started)
+    return finish(start(deck_text, folder, stem, may_fail))
 
 
 def abandon(started):
@@ -117,11 +109,11 @@ def run_all(jobs):
 
     Every run is waited for before a failed one stops the bench, so that none is left running.
     """
-    started = [_start(*job) for job in jobs]
+    started = [start(*job) for job in jobs]
     results, failure = [], None
     for one in started:
         try:
-            results.append(_finish(one))
+            results.append(finish(one))
         except SystemExit as error:
             failure = failure or error
     if failure:
