@@ -66,7 +66,7 @@ Run the tests (unit tests of the measurement code, the logic's reset test and se
 make test
 ```
 
-`make test` simulates every bench at every corner and prints the CPU time of every ngspice run, read from the runs' own logs (`tools/cpu_table.py`). The clean-clone CI of commit 88bf06e took 3,650 s (61 minutes) on 8 cores with nothing else running, the sign-off run 60.3 minutes, against the 60 minutes that the project allows. Its runs took 467 CPU-minutes against a budget of 450: `dc_levels` 170 (at each corner a trim search, an operating point and five level runs of 232 cycles, 38 to 48 a corner, and at tt the `sndr_tran` record of 39), the 15 `offset` runs 89 (4.8 to 7.1 each), the three `wakeup` runs with their trim searches 43, `conversion` 38, `calibration_drift` 29, the two full-scale wake-ups 28, the comparator bench and its planted faults 20, and the other block benches, `active` and `powerdown` 50. The `sndr_tran` record starts with `dc_levels` at tt, the sign-off's first run, and ended 54 minutes in; the specification's runs ended at 57.6 minutes and the planted faults took 2.7 more. A run's CPU time grows when eight runs share the machine: a 40 ns level run took 33 s of CPU alone and 44 to 48 s with seven copies beside it, so the figures of a CI run stand about 40 % above those of the same runs alone.
+`make test` simulates every bench at every corner and prints the CPU time of every ngspice run, read from the runs' own logs (`tools/cpu_table.py`). The clean-clone CI of commit 88bf06e took 3,650 s (61 minutes) on 8 cores with nothing else running, the sign-off run 60.3 minutes, against the 60 minutes that the project allows. Its runs took 467 CPU-minutes against a budget of 450: `dc_levels` 170 (at each corner a trim search, an operating point and five level runs of 232 cycles, 38 to 48 a corner, and at tt the `sndr_tran` record of 39), the 15 `offset` runs 89 (4.8 to 7.1 each), the three `wakeup` runs with their trim searches 43, `conversion` 38, `calibration_drift` 29, the two full-scale wake-ups 28, the comparator bench and its planted faults 20, and the other block benches, `active` and `powerdown` 50. The `sndr_tran` record starts with `dc_levels` at tt, the sign-off's first run, and ended 54 minutes in; the specification's runs ended at 57.6 minutes and the planted faults took 2.7 more. A run's CPU time grows when eight runs share the machine: a 40 ns level run took 33 s of CPU alone and 44 to 48 s with seven copies beside it, so the figures of a CI run stand about 40 % above those of the same runs alone. The clean-clone CI of d59b9cf, which changed no bench's deck and gave the same figures, took 3,822 s (64 minutes) and 481 CPU-minutes.
 
 Run the transistor SNDR bench with 2048 samples at every corner, side by side on three cores, and write the results to `doc/sndr_corners.md`. It takes more than an hour and is not part of CI:
 
