@@ -212,5 +212,5 @@ Two other runs were made cheaper without changing what they measure. The compara
 
 A level run spends 91 % of its time loading the devices (750 of 820 s at tt, 9,557 accepted points and 49,624 iterations), so run time follows the devices and the iterations, not the measures. CPU time also moves with what runs beside it: the trim search at tt took 187 s in the CI of f42bf79 and 188 s in a two-corner run of `dc_levels`, but 228 s beside the `sndr_tran` record and the ff_hot runs, and the record took 2,496 s there against 2,000 s in the CI.
 
-The clean-clone CI of 88bf06e, with these three changes, ended SIGNOFF OPEN with exit 0 in 3,650 s against 4,015 s for f42bf79: the specification's runs took 57.6 minutes, the planted faults 2.7 and the sign-off 60.3, and the record ended 54 minutes in. Its runs took 467 CPU minutes against 471. The comparator bench and its faults took 20 against 39, and the DC level runs with their trim searches 131 against 154, but the runs that the changes did not touch took 25 more than in the CI of f42bf79 (calibration_drift 29 against 25, wakeup 43 against 40, the full-scale wake-ups 28 against 25, conversion 38 against 35, and the record 39 against 33). CPU time follows how many runs share the machine: eight copies of a 40 ns level run took 44 to 48 s of CPU each against 33 s for one alone, and four copies 35 to 39 s, while sixteen took no more than eight. The budget is therefore missed by 17 CPU minutes and 0.8 minutes of wall time. The clean-clone CI of d59b9cf, which only renamed two functions of tools/benchkit.py and gave the same figures in every row, took 481 CPU minutes and 3,822 s, so the same runs move by 3 % between CI runs. This was the second change made for the budget, after the switch alone in the loop runs (CI of cdd3aac, 497 CPU minutes, 72 minutes). In the decks read for this (offset, wakeup, the full-scale wake-ups, conversion, active, powerdown, calibration_drift, replica_phase, sink_kick and power_block) the simulated time is settling and measured windows, and a level run spends 91 % of its time in the devices' equations; a further cut would shorten a measured window or a trim search.
+The clean-clone CI of 88bf06e, with these three changes, ended SIGNOFF OPEN with exit 0 in 3,650 s against 4,015 s for f42bf79: the specification's runs took 57.6 minutes, the planted faults 2.7 and the sign-off 60.3, and the record ended 54 minutes in. Its runs took 467 CPU minutes against 471. The comparator bench and its faults took 20 against 39, and the DC level runs with their trim searches 131 against 154, but the runs that the changes did not touch took 25 more than in the CI of f42bf79 (calibration_drift 29 against 25, wakeup 43 against 40, the full-scale wake-ups 28 against 25, conversion 38 against 35, and the record 39 against 33). CPU time follows how many runs share the machine: eight copies of a 40 ns level run took 44 to 48 s of CPU each against 33 s for one alone, and four copies 35 to 39 s, while sixteen took no more than eight. The budget is therefore missed by 17 CPU minutes and 0.8 minutes of wall time. The clean-clone CI of d59b9cf, whose code differed only in two function names of tools/benchkit.py and in how dc_levels counts its nodeset lines, and which gave the same figures in every row, took 481 CPU minutes and 3,822 s, so the same runs move by 3 % between CI runs. This was the second change made for the budget, after the switch alone in the loop runs (CI of cdd3aac, 497 CPU minutes, 72 minutes). In the decks read for this (offset, wakeup, the full-scale wake-ups, conversion, active, powerdown, calibration_drift, replica_phase, sink_kick and power_block) the simulated time is settling and measured windows, and a level run spends 91 % of its time in the devices' equations; a further cut would shorten a measured window or a trim search.
 
