@@ -37,13 +37,13 @@ def tap_nodes(side):
     return [f"o{side}{tap}" for tap in range(1, TAPS + 1)]
 
 
-def deck(env, cycles, samples, stem, step=STEP):
+def deck(env, cycles, samples, stem, step=STEP, reltol=trim.RELTOL):
     frequency = cycles * RATE / samples
     stop = RECORD_START + (samples + 2) / RATE
     nodes = ["clk", "pulsep", "pulsen"] + tap_nodes("p") + tap_nodes("n")
     vectors = " ".join(f"v({node})" for node in nodes)
     return "\n".join(trim.head(env, f"sndr_tran: {cycles} cycles in {samples} samples", vinp=COMMON_MODE,
-                                vinn=COMMON_MODE) + [
+                                vinn=COMMON_MODE, reltol=reltol) + [
         "",
         "* The tone is added in series behind each 50 ohm source, so VINN carries the inverse of VINP.",
         f"vtonep inp vinp sin(0 {AMPLITUDE} {frequency:.9g})",
@@ -96,19 +96,20 @@ def measure_record(path, cycles, samples, level, clock_level=None):
     return result, codes, refires, close
 
 
-def record_job(env, folder, samples, step=STEP):
+def record_job(env, folder, samples, step=STEP, reltol=trim.RELTOL):
     """The deck that trims and records the tone in one run, as a job for benchkit, and the tone's cycles.
 
     Prints the tone it applies.
     """
     try:
         cycles = spectrum.coherent_cycles(samples, RATE, TONE)
-    except measure.MeasureError as error:
+        text = deck(env, cycles, samples, STEM, step, reltol)
+    except (measure.MeasureError, trim.TrimError) as error:
         raise SystemExit(f"sndr_tran: {error}")
     frequency = cycles * RATE / samples
     print(f"sndr_tran: {cycles} cycles in {samples} samples, {frequency / 1e6:.4f} MHz, "
-          f"amplitude {AMPLITUDE} V a side", flush=True)
-    return (deck(env, cycles, samples, STEM, step), folder, STEM), cycles
+          f"amplitude {AMPLITUDE} V a side, largest step {step}, relative tolerance {reltol:g}", flush=True)
+    return (text, folder, STEM), cycles
 
 
 def report(env, folder, log, cycles, samples, seconds, prefix=""):
@@ -148,13 +149,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor SNDR of both loops")
     parser.add_argument("--samples", type=int, default=1024, help="codes in the record (default 1024)")
     parser.add_argument("--step", default=STEP, help=f"largest time step (default {STEP})")
+    parser.add_argument("--reltol", type=float, default=trim.RELTOL,
+                        help=f"solver's relative tolerance (default {trim.RELTOL:g})")
     args = parser.parse_args(argv)
     env = benchkit.environment()
     folder = env["SIGNOFF_DIR"]
     start = time.monotonic()
 
     # trim and convert the tone in one run
-    job, cycles = record_job(env, folder, args.samples, args.step)
+    job, cycles = record_job(env, folder, args.samples, args.step, args.reltol)
     log, _ = benchkit.run(*job)
     report(env, folder, log, cycles, args.samples, time.monotonic() - start)
     return 0

@@ -1,5 +1,6 @@
 # Code and spectrum tests
 
+import re
 import sys
 from pathlib import Path
 
@@ -276,3 +277,34 @@ def test_report_without_a_trim_result_fails():
 
     with pytest.raises(SystemExit, match="trim results"):
         sndr_tran.report({"SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}, "/nowhere", "no code\n", 5, 1024, 1.0)
+
+
+ENV = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}
+
+
+def test_record_deck_carries_step_and_tolerance(capsys):
+    import sndr_tran
+
+    (text, folder, stem), cycles = sndr_tran.record_job(ENV, "/run", 1024, "20p", 1e-4)
+    assert (folder, stem, cycles) == ("/run", "sndr_tran", 5)
+    assert re.search(r"^\.options reltol=0\.0001 abstol=1e-10 vntol=1e-5 klu$", text, re.M)
+    assert re.search(r"^tran 20p ", text, re.M)
+    assert "relative tolerance 0.0001" in capsys.readouterr().out
+    (text, _, _), _ = sndr_tran.record_job(ENV, "/run", 1024)
+    assert re.search(r"^\.options reltol=0\.001 ", text, re.M)
+    assert re.search(r"^tran 50p ", text, re.M)
+
+
+@pytest.mark.parametrize("reltol", [0.0, -1e-3, 0.5])
+def test_record_with_an_unusable_tolerance_fails(reltol):
+    import sndr_tran
+
+    with pytest.raises(SystemExit, match="relative tolerance"):
+        sndr_tran.record_job(ENV, "/run", 1024, "50p", reltol)
+
+
+def test_record_tolerance_must_be_a_number():
+    import sndr_tran
+
+    with pytest.raises(SystemExit):
+        sndr_tran.main(["--reltol", "fine"])

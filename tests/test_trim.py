@@ -66,6 +66,17 @@ def test_circuit_text():
         assert f"rc{bit} c{bit}0 code{bit} 1k" in text
 
 
+def test_solver_tolerance():
+    assert re.search(r"^\.options reltol=0\.001 abstol=1e-10 vntol=1e-5 klu$", trim.circuit(), re.M)
+    assert re.search(r"^\.options reltol=0\.0001 abstol=1e-10 vntol=1e-5 klu$", trim.circuit(reltol=1e-4), re.M)
+
+
+@pytest.mark.parametrize("reltol", [0.0, -1e-4, 0.2])
+def test_unusable_solver_tolerance_fails(reltol):
+    with pytest.raises(trim.TrimError, match="relative tolerance"):
+        trim.circuit(reltol=reltol)
+
+
 def test_whole_power_block_on_request():
     # the operating point that seeds the level runs holds the whole block
     text = trim.circuit(code=105, cal=0, wake=0, whole_power=True)

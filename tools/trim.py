@@ -26,6 +26,9 @@ SETTLE = 32e-9
 # The last trial is read here, and the found code is applied at once.
 END = SETTLE + BITS * TRIAL
 
+# solver's relative tolerance of the loop runs
+RELTOL = 1e-3
+
 CODE_PATTERN = re.compile(r"^trim_code = (\S+)\s*$", re.MULTILINE)
 
 
@@ -55,7 +58,7 @@ def sar_code(read_early):
 WHOLE_POWER_NETS = ("rst_n", "dout0", "dout1", "dout2", "dout3", "dout4", "dvalid")
 
 
-def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1, whole_power=False):
+def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1, whole_power=False, reltol=RELTOL):
     """Sources and the loops level for a trim search followed by a measurement.
 
     The deck includes the stimulus, which gives vdda, vddd, ibias, vthr and the clock on node clk.
@@ -64,8 +67,11 @@ def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1, whole_power=Fa
     power-down is released at 2 ns (1) or the loops are active from the operating point (0).
     The deck holds the power block's switch and clock gates alone, or with whole_power the whole
     block, whose operating point of the active loops converges at ss_cold where the switch's alone
-    does not; nodeset_lines carries that solution over to the switch alone.
+    does not; nodeset_lines carries that solution over to the switch alone. reltol is the solver's
+    relative tolerance.
     """
+    if not 0 < reltol < 0.1:
+        raise TrimError(f"a relative tolerance of {reltol} is not one a loop run can use")
     bits = "\n".join(
         f"vc{bit} c{bit}0 0 {{vddd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n"
         f"rc{bit} c{bit}0 code{bit} 1k" for bit in range(BITS))
@@ -114,7 +120,7 @@ Xloops {inp} {inn} vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code
 Cswload vddd_sw 0 4p
 Rswload vddd_sw 0 550
 
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
+.options reltol={reltol:g} abstol=1e-10 vntol=1e-5 klu
 """
 
 
