@@ -38,9 +38,14 @@ def stop_time(window=WINDOW_CYCLES):
     return LEVEL_STEP + STEP_RAMP + (SETTLE_CYCLES + window + 1) * PERIOD + 1e-9
 
 
-# A 50 ps largest step. At a fixed code the line delays run 1.3 % longer than at 20 ps (tt); at
-# 100 ps they ran 2.9 % longer, and single widths scattered by 1.5 %.
+# A 50 ps largest step in the trim search and the SNDR record. At a fixed code the line delays run
+# 1.3 % longer than at 20 ps (tt); at 100 ps they ran 2.9 % longer, and single widths scattered by
+# 1.5 %, which moves the code.
 STEP = "50p"
+# A 100 ps largest step in the level runs, whose mean duty the loop's charge balance sets: against
+# 20 ps their duty differences moved by at most 0.12 % of span and the linearity read 0.07 to 0.08 %
+# of span higher, in half the run time (doc/failures.md, level runs at a 100 ps step).
+LEVEL_RUN_STEP = "100p"
 
 
 def level_name(percent):
@@ -92,7 +97,7 @@ def op_deck(env, code):
     ])
 
 
-def level_deck(env, percent, code, nodeset, step=STEP, window=WINDOW_CYCLES):
+def level_deck(env, percent, code, nodeset, step=LEVEL_RUN_STEP, window=WINDOW_CYCLES):
     """One level: idle from the operating point at the found code, then the level, 32 cycles settling and 200 measured.
 
     nodeset holds the .nodeset lines from op_deck's solution.
@@ -136,9 +141,12 @@ def level_figures(log_text, window=WINDOW_CYCLES):
     return (t0, t1), sides
 
 
-def main(argv=None):
+def main_parser():
     parser = argparse.ArgumentParser(description="five DC levels on transistors")
-    parser.add_argument("--step", default=STEP, help=f"largest time step (default {STEP})")
+    parser.add_argument("--step", default=STEP,
+                        help=f"largest time step of the trim search and the SNDR record (default {STEP})")
+    parser.add_argument("--level-step", default=LEVEL_RUN_STEP,
+                        help=f"largest time step of the level runs (default {LEVEL_RUN_STEP})")
     parser.add_argument("--window", type=int, default=WINDOW_CYCLES,
                         help=f"measured cycles of each level (default {WINDOW_CYCLES}, as the linearity rows need)")
     parser.add_argument("--levels", default=",".join(str(level) for level in LEVELS_PCT),
@@ -147,7 +155,11 @@ def main(argv=None):
                         help="corner at which the sndr_tran record runs beside the levels, started before the trim "
                              "search so that the longest run of the sign-off starts first (default none)")
     parser.add_argument("--sndr-samples", type=int, default=1024, help="codes in that record (default 1024)")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = main_parser().parse_args(argv)
     env = benchkit.environment()
     folder = env["SIGNOFF_DIR"]
     if env["SIGNOFF_CORNER"] != args.sndr_at:
@@ -197,10 +209,10 @@ def levels_main(args, env, folder):
     except trim.TrimError as error:
         raise SystemExit(f"dc_levels: {error}")
     print(f"dc_levels: {len(nodeset.splitlines())} node voltages of the whole block's operating point "
-          "seed the level runs", flush=True)
+          f"seed the level runs, which run with a largest step of {args.level_step}", flush=True)
 
     # each level a run of its own, side by side
-    jobs = [(level_deck(env, percent, code, nodeset, args.step, args.window),
+    jobs = [(level_deck(env, percent, code, nodeset, args.level_step, args.window),
              os.path.join(folder, level_name(percent)), level_name(percent))
             for percent in levels]
     results = benchkit.run_all(jobs)

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 
 import pytest
 
@@ -67,7 +68,34 @@ def test_level_deck_starts_idle_then_steps_to_the_level():
     assert text.index(".nodeset v(xloops.xloopp.x)=0.44") < text.index(".control")
     assert "vlevp inp0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.315000)" in text
     assert "vlevn inn0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.585000)" in text
-    assert "tran 50p 4.7e-07 0 50p" in text
+    assert "tran 100p 4.7e-07 0 100p" in text
+    assert "tran 20p 4.7e-07 0 20p" in dc_levels.level_deck(env, 45, 77, "", step="20p")
+
+
+def level_steps(monkeypatch, argv):
+    """The largest steps of the trim deck and the level decks that levels_main writes."""
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "/nowhere", "SIGNOFF_VDD": "1.2",
+           "SIGNOFF_VDDD": "1.2", "SIGNOFF_CORNER": "tt"}
+    decks = []
+    monkeypatch.setattr(dc_levels.benchkit, "run", lambda text, folder, stem, *rest: decks.append(text) or ("", 1.0))
+    monkeypatch.setattr(dc_levels.trim, "found_code", lambda log: 105)
+    monkeypatch.setattr(dc_levels.trim, "operating_point", lambda log: {})
+    monkeypatch.setattr(dc_levels.trim, "nodeset_lines", lambda nodes: ".nodeset v(x)=0.44")
+
+    def run_all(jobs):
+        decks.extend(text for text, _, _ in jobs)
+        raise SystemExit("levels written")
+    monkeypatch.setattr(dc_levels.benchkit, "run_all", run_all)
+    with pytest.raises(SystemExit, match="levels written"):
+        dc_levels.levels_main(dc_levels.main_parser().parse_args(argv), env, "/nowhere")
+    return [re.search(r"^tran (\S+) ", text, re.M).group(1) if re.search(r"^tran ", text, re.M) else None
+            for text in decks]
+
+
+def test_level_runs_take_their_own_step(monkeypatch):
+    # trim search, operating point (no transient), then the five levels
+    assert level_steps(monkeypatch, []) == ["50p", None] + ["100p"] * 5
+    assert level_steps(monkeypatch, ["--step", "20p", "--level-step", "50p"]) == ["20p", None] + ["50p"] * 5
 
 
 def test_op_deck_holds_the_whole_power_block_at_the_quiet_inputs():

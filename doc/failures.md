@@ -214,3 +214,19 @@ A level run spends 91 % of its time loading the devices (750 of 820 s at tt, 9,5
 
 The clean-clone CI of 88bf06e, with these three changes, ended SIGNOFF OPEN with exit 0 in 3,650 s against 4,015 s for f42bf79: the specification's runs took 57.6 minutes, the planted faults 2.7 and the sign-off 60.3, and the record ended 54 minutes in. Its runs took 467 CPU minutes against 471. The comparator bench and its faults took 20 against 39, and the DC level runs with their trim searches 131 against 154, but the runs that the changes did not touch took 25 more than in the CI of f42bf79 (calibration_drift 29 against 25, wakeup 43 against 40, the full-scale wake-ups 28 against 25, conversion 38 against 35, and the record 39 against 33). CPU time follows how many runs share the machine: eight copies of a 40 ns level run took 44 to 48 s of CPU each against 33 s for one alone, and four copies 35 to 39 s, while sixteen took no more than eight. The budget is therefore missed by 17 CPU minutes and 0.8 minutes of wall time. The clean-clone CI of d59b9cf, whose code differed only in two function names of tools/benchkit.py and in how dc_levels counts its nodeset lines, and which gave the same figures in every row, took 481 CPU minutes and 3,822 s, so the same runs move by 3 % between CI runs. This was the second change made for the budget, after the switch alone in the loop runs (CI of cdd3aac, 497 CPU minutes, 72 minutes). In the decks read for this (offset, wakeup, the full-scale wake-ups, conversion, active, powerdown, calibration_drift, replica_phase, sink_kick and power_block) the simulated time is settling and measured windows, and a level run spends 91 % of its time in the devices' equations; a further cut would shorten a measured window or a trim search.
 
+
+## Level runs at a 100 ps step
+With the sign-off still over its CPU budget after two changes, the level runs of `dc_levels` were rerun at other step limits. A level run at a 50 ps limit took 9,882 points and 49,624 iterations at tt (+45 %), every point set by the limit. The same decks as in the clean-clone CI of d59b9cf (codes 105, 49 and 114, nodeset of the idle loops), with only the limit changed, gave:
+
+| Corner, limit | Linearity (% of span) | Rate linearity | P minus N duty at -90, -45, 0, +45, +90 % (% of span) | T_p / Ts of the level runs | CPU a level |
+|---|---|---|---|---|---|
+| tt, 20 ps | 0.0619 | 0.0459 | -44.2214, -22.0487, 0.0000, 22.0487, 44.2214 | 0.990 to 0.994 | 745 to 863 s |
+| tt, 50 ps (CI) | 0.0803 | 0.0924 | -44.1925, -22.0143, 0.0000, 22.0234, 44.1990 | 1.001 to 1.005 | 434 to 488 s |
+| tt, 100 ps | 0.1290 | 0.0598 | -44.1795, -21.9708, -0.0057, 21.9842, 44.1395 | 1.012 to 1.017 | 356 to 419 s |
+| ss_cold, 50 ps (CI) | 0.0646 | 0.0464 | -42.1054, -20.9882, 0.0016, 21.0010, 42.1055 | 1.037 to 1.040 | 394 to 431 s |
+| ss_cold, 100 ps | 0.0636 | 0.0992 | -41.9497, -20.9166, 0.0000, 20.9811, 41.9280 | 1.055 to 1.059 | 308 to 348 s |
+| ff_hot, 20 ps | 0.1334 | 0.1106 | -47.4184, -23.5758, 0.0000, 23.5758, 47.4184 | 0.987 to 0.997 | 786 to 876 s |
+| ff_hot, 50 ps (CI) | 0.1552 | 0.1316 | -47.3099, -23.5347, 0.0000, 23.5159, 47.3313 | 0.999 to 1.006 | 465 to 524 s |
+| ff_hot, 100 ps | 0.2136 | 0.1394 | -47.3915, -23.5046, -0.0000, 23.6103, 47.3014 | 1.008 to 1.019 | 357 to 453 s |
+
+No level refired. The pulses run 2 % longer at 100 ps than at 20 ps, but the mean duty is set by the loop's charge balance, so the duty differences moved by at most 0.12 % of span against 20 ps and 0.18 % against 50 ps, and the linearity and rate linearity read higher, not lower: by 0.07 and 0.08 % of span at tt and ff_hot against 20 ps, against the rows' 1.5 %. At 100 ps the solver takes more iterations a point (6.1 against 5.0 at 50 ps and 3.6 at 20 ps) and rejects about 1,300 points, so a level costs about 20 % less than at 50 ps, not half. The 20 ps and 100 ps runs ran 16 at a time on the eight cores, beside the SNDR records below, and the 50 ps figures are the CI's, so the CPU columns compare only roughly; 20 ps at ss_cold was not run. The level runs now take a 100 ps limit; the trim search keeps 50 ps, because at 100 ps the line delays ran 2.9 % longer and would move the code away from the SAR's.
