@@ -87,7 +87,7 @@ make crossed
 | `cells/` | one SPICE subcircuit per block, and the levels `loop`, `loops` and `core` |
 | `rtl/` | the conversion logic in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks and the command benches (`dc_levels.py`, `offset.py`, `wakeup.py`, `sndr_tran.py`), with their post scripts |
-| `tools/` | waveform measurements, the trim search and deck assembly for command benches, and the CPU table of a sign-off run |
+| `tools/` | waveform measurements, the trim search and deck assembly for command benches, the CPU table of a sign-off run, and the spread of the SNDR estimate by record length (`sndr_spread.py`) |
 | `tests/` | unit tests of the measurements, and the logic's Icarus benches |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | datasheet, design review table and design failures |
