@@ -229,4 +229,6 @@ With the sign-off still over its CPU budget after two changes, the level runs of
 | ff_hot, 50 ps (CI) | 0.1552 | 0.1316 | -47.3099, -23.5347, 0.0000, 23.5159, 47.3313 | 0.999 to 1.006 | 465 to 524 s |
 | ff_hot, 100 ps | 0.2136 | 0.1394 | -47.3915, -23.5046, -0.0000, 23.6103, 47.3014 | 1.008 to 1.019 | 357 to 453 s |
 
-No level refired. The pulses run 2 % longer at 100 ps than at 20 ps, but the mean duty is set by the loop's charge balance, so the duty differences moved by at most 0.12 % of span against 20 ps and 0.18 % against 50 ps, and the linearity and rate linearity read higher, not lower: by 0.07 and 0.08 % of span at tt and ff_hot against 20 ps, against the rows' 1.5 %. At 100 ps the solver takes more iterations a point (6.1 against 5.0 at 50 ps and 3.6 at 20 ps) and rejects about 1,300 points, so a level costs about 20 % less than at 50 ps, not half. The 20 ps and 100 ps runs ran 16 at a time on the eight cores, beside the SNDR records below, and the 50 ps figures are the CI's, so the CPU columns compare only roughly; 20 ps at ss_cold was not run. The level runs now take a 100 ps limit; the trim search keeps 50 ps, because at 100 ps the line delays ran 2.9 % longer and would move the code away from the SAR's.
+No level refired. The pulses run 2 % longer at 100 ps than at 20 ps, but the mean duty is set by the loop's charge balance, so the duty differences moved by at most 0.12 % of span against 20 ps and 0.18 % against 50 ps, and the linearity and rate linearity read higher, not lower: by 0.07 and 0.08 % of span at tt and ff_hot against 20 ps, against the rows' 1.5 %. At 100 ps the solver takes more iterations a point (6.1 against 5.0 at 50 ps and 3.6 at 20 ps) and rejects about 1,300 points, so a level costs about 20 % less than at 50 ps, not half. The 20 ps and 100 ps runs ran 16 at a time on the eight cores, beside scratch SNDR records, and the 50 ps figures are the CI's, so the CPU columns compare only roughly; 20 ps at ss_cold was not run. The level runs now take a 100 ps limit; the trim search keeps 50 ps, because at 100 ps the line delays ran 2.9 % longer and would move the code away from the SAR's.
+
+The clean-clone CI of c5861eb, the first with the level runs at 100 ps, ended SIGNOFF OPEN with exit 0 in 3,321 s, and its runs took 422 CPU minutes (sign-off 55.0 minutes of wall time); that of c53d0b8, which adds only `tools/sndr_spread.py` and its tests, took 3,234 s and 415 CPU minutes (53.5 minutes), against 3,822 s and 481 for d59b9cf. The level runs took 102 CPU minutes against 117, and the linearity read 0.129, 0.0636 and 0.2136 % at tt, ss_cold and ff_hot, as in the table above. The runs that the change did not touch also took less (offset 81 and 87 against 96, wakeup 37 and 41 against 45), so part of the saving is the machine's from run to run. Both runs are within the budget of 450 CPU minutes and 60 minutes on eight cores. This was the third change made for the budget.
