@@ -232,3 +232,16 @@ With the sign-off still over its CPU budget after two changes, the level runs of
 No level refired. The pulses run 2 % longer at 100 ps than at 20 ps, but the mean duty is set by the loop's charge balance, so the duty differences moved by at most 0.12 % of span against 20 ps and 0.18 % against 50 ps, and the linearity and rate linearity read higher, not lower: by 0.07 and 0.08 % of span at tt and ff_hot against 20 ps, against the rows' 1.5 %. At 100 ps the solver takes more iterations a point (6.1 against 5.0 at 50 ps and 3.6 at 20 ps) and rejects about 1,300 points, so a level costs about 20 % less than at 50 ps, not half. The 20 ps and 100 ps runs ran 16 at a time on the eight cores, beside scratch SNDR records, and the 50 ps figures are the CI's, so the CPU columns compare only roughly; 20 ps at ss_cold was not run. The level runs now take a 100 ps limit; the trim search keeps 50 ps, because at 100 ps the line delays ran 2.9 % longer and would move the code away from the SAR's.
 
 The clean-clone CI of c5861eb, the first with the level runs at 100 ps, ended SIGNOFF OPEN with exit 0 in 3,321 s, and its runs took 422 CPU minutes (sign-off 55.0 minutes of wall time); that of c53d0b8, which adds only `tools/sndr_spread.py` and its tests, took 3,234 s and 415 CPU minutes (53.5 minutes), against 3,822 s and 481 for d59b9cf. The level runs took 102 CPU minutes against 117, and the linearity read 0.129, 0.0636 and 0.2136 % at tt, ss_cold and ff_hot, as in the table above. The runs that the change did not touch also took less (offset 81 and 87 against 96, wakeup 37 and 41 against 45), so part of the saving is the machine's from run to run. Both runs are within the budget of 450 CPU minutes and 60 minutes on eight cores. This was the third change made for the budget.
+
+## Single SNDR records scatter by more than the step moves them
+The transistor SNDR records of 1024 and 2048 samples read 47.6 to 54.4 dB over corners, steps and records. `python3 tools/sndr_spread.py` (seed 1, 400 readings a length) reads records of a -6 dBFS coherent tone near 2 MHz over first-differenced uniform error of one code, the shape of the loops' quantization noise, with the benches' own spectrum (4-term Blackman-Harris, 10 MHz band). The true SNDR of that noise is 62.05 dB:
+
+| Samples | Noise bins | Mean reading | Bias | Standard deviation | 5 to 95 % |
+|---|---|---|---|---|---|
+| 1024 | 12 | 62.94 dB | +0.88 dB | 2.19 dB | 59.45 to 66.77 dB |
+| 2048 | 30 | 62.56 dB | +0.50 dB | 1.50 dB | 60.00 to 65.14 dB |
+| 4096 | 71 | 62.36 dB | +0.31 dB | 1.04 dB | 60.73 to 64.08 dB |
+| 8192 | 153 | 62.16 dB | +0.10 dB | 0.73 dB | 60.99 to 63.36 dB |
+| 16384 | 317 | 62.13 dB | +0.08 dB | 0.53 dB | 61.24 to 62.96 dB |
+
+With 1024 samples the window's lobes around DC and the tone take 9 of the band's 21 bins, where shaped noise is low, so a reading stands about 0.9 dB high and scatters with 2.2 dB of standard deviation; the mean noise of four records of 1024 narrows that to 1.1 dB (`--records 4`), and of eight to 0.8 dB. A single record of either length therefore cannot show that a step or a tolerance moves the figure by less than 0.5 dB; that needs records of about 16,384 samples or the mean of several records. A rectangular window is no way out for the loops' codes: on the CI record at tt (c5861eb, 47.41 dB with Blackman-Harris) it read 31.8 dB, because the codes carry strong content far above the band, 16 to 17 dB over first-order shaping from bin 80 up, whose slow sidelobes fall into the band. That record also holds H3 at -49.9 dBc, which alone limits it to about 50 dB, and does not scatter with the record as noise does. Records at 20 ps and 10 ps with 1024 and 2048 samples, and at a relative tolerance of 1e-4, were started beside the CIs and stopped unfinished; none is reported.
