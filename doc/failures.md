@@ -244,4 +244,4 @@ The transistor SNDR records of 1024 and 2048 samples read 47.6 to 54.4 dB over c
 | 8192 | 153 | 62.16 dB | +0.10 dB | 0.73 dB | 60.99 to 63.36 dB |
 | 16384 | 317 | 62.13 dB | +0.08 dB | 0.53 dB | 61.24 to 62.96 dB |
 
-With 1024 samples the window's lobes around DC and the tone take 9 of the band's 21 bins, where shaped noise is low, so a reading stands about 0.9 dB high and scatters with 2.2 dB of standard deviation; the mean noise of four records of 1024 narrows that to 1.1 dB (`--records 4`), and of eight to 0.8 dB. A single record of either length therefore cannot show that a step or a tolerance moves the figure by less than 0.5 dB; that needs records of about 16,384 samples or the mean of several records. A rectangular window is no way out for the loops' codes: on the CI record at tt (c5861eb, 47.41 dB with Blackman-Harris) it read 31.8 dB, because the codes carry strong content far above the band, 16 to 17 dB over first-order shaping from bin 80 up, whose slow sidelobes fall into the band. That record also holds H3 at -49.9 dBc, which alone limits it to about 50 dB, and does not scatter with the record as noise does. Records at 20 ps and 10 ps with 1024 and 2048 samples, and at a relative tolerance of 1e-4, were started beside the CIs and stopped unfinished; none is reported.
+With 1024 samples the window's lobes around DC and the tone take 9 of the band's 21 bins, where shaped noise is low, so a reading stands about 0.9 dB high and scatters with 2.2 dB of standard deviation; the mean noise of four records of 1024 narrows that to 1.1 dB (`--records 4`), and of eight to 0.8 dB. A single record of either length therefore cannot show that a step or a tolerance moves the figure by less than 0.5 dB; that needs records of about 16,384 samples or the mean of several records. A rectangular window is no way out for the loops' codes: on the CI record at tt (clean-clone CI of d59b9cf, 47.41 dB with Blackman-Harris) it read 31.8 dB, because the codes carry strong content far above the band, 16 to 17 dB over first-order shaping from bin 80 up, whose slow sidelobes fall into the band. That record also holds H3 at -49.9 dBc, which alone limits it to about 50 dB, and does not scatter with the record as noise does. Records at 20 ps and 10 ps with 1024 and 2048 samples, and at a relative tolerance of 1e-4, were started beside the CIs and stopped unfinished; none is reported.
