@@ -4,6 +4,7 @@ Pulse width at the end of the calibration and 1 us later
 .include cells/delayline.spice
 .include cells/monostable.spice
 .include cells/sink.spice
+.include cells/pd_shifter.spice
 .include cells/power.spice
 .include benches/include/logic_cosim.spice
 

@@ -58,13 +58,16 @@ XMda5 da5 bpd vdda vdda sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u 
 XMda6 da6 bpd vdda vdda sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 
 * bit steering: to bs when the code bit is 0, to ground when it is 1
-XGcb0 cb0 code0 vdda vss sg13g2_inv_1
-XGcb1 cb1 code1 vdda vss sg13g2_inv_1
-XGcb2 cb2 code2 vdda vss sg13g2_inv_1
-XGcb3 cb3 code3 vdda vss sg13g2_inv_1
-XGcb4 cb4 code4 vdda vss sg13g2_inv_1
-XGcb5 cb5 code5 vdda vss sg13g2_inv_1
-XGcb6 cb6 code6 vdda vss sg13g2_inv_1
+* The code comes from the logic at the VDDD level. Gating its complement with pdb holds every
+* ground switch off in power-down, because bs is pulled to VDDA there and a code bit below VDDA
+* leaves its bs switch conducting into the ground switch.
+XGcb0 cb0 code0 pdb vdda vss sg13g2_nand2_1
+XGcb1 cb1 code1 pdb vdda vss sg13g2_nand2_1
+XGcb2 cb2 code2 pdb vdda vss sg13g2_nand2_1
+XGcb3 cb3 code3 pdb vdda vss sg13g2_nand2_1
+XGcb4 cb4 code4 pdb vdda vss sg13g2_nand2_1
+XGcb5 cb5 code5 pdb vdda vss sg13g2_nand2_1
+XGcb6 cb6 code6 pdb vdda vss sg13g2_nand2_1
 XMdw0 bs code0 da0 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMdw1 bs code1 da1 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMdw2 bs code2 da2 vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, a reading of the first circuit with its CI waveforms added V1 to V6 and W1 to W5, and a reading of the corner and mismatch work added L1 to L8 and M1 to M5. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
+The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, a reading of the first circuit with its CI waveforms added V1 to V6 and W1 to W5, a reading of the corner and mismatch work added L1 to L8 and M1 to M5, and a power-down run at both supplies' ends added P1. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - high
      - The search runs with both loops converting the bench's input from the release on, as during the SAR, and its replica sits on VDDD_SW behind the power block's header with the samplers' loads, as in the macro (with the replica on VDDD the search ended 4 codes below the SAR at ss_cold). The lockout slack keeps both loops at +90 %.
      - ``wakeup`` at every corner runs the trim search beside the co-simulated SAR at +50 % of full scale: equal codes, or P widths after each within 0.5 % of Ts from 160 to 200 ns (row ``trim_against_calibration``).
+   * - P1
+     - PD and the code pins reached VDDA-side gates at the VDDD level: 24 uA in power-down at ff_hot, VDDA 1.32 V, VDDD 1.08 V.
+     - high
+     - ``pd_shifter`` to VDDA; DAC ground switches gated with PD.
+     - ``powerdown`` at both supplies' ends, ``pd_shifter`` rows.

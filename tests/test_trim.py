@@ -54,7 +54,7 @@ def test_circuit_text():
     text = trim.circuit(inp="ap", inn="an")
     assert re.search(r"^Xloops ap an vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code4 code5 code6$",
                      text, re.M)
-    assert "+ xp xn pulsep pulsen vddd_sw vdda 0 loops" in text
+    assert "+ xp xn pulsep pulsen vddd vddd_sw vdda 0 loops" in text
     assert re.search(r"^Xpower pd clk clk_g vddd count_clk pd_n vddd vddd_sw 0 power_switch$", text, re.M)
     assert len(re.findall(r"^Xtl[pn]\d+ o[pn]\d+ vddd_sw 0 tapload$", text, re.M)) == 30
     assert "Rswload vddd_sw 0 550" in text

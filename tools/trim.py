@@ -106,7 +106,7 @@ rcal cal0 cal_en 1k
 Xloops {inp} {inn} vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code4 code5 code6
 + {taps_p}
 + {taps_n}
-+ xp xn pulsep pulsen vddd_sw vdda 0 loops
++ xp xn pulsep pulsen vddd vddd_sw vdda 0 loops
 
 {power}
 

@@ -43,8 +43,9 @@ vx x0 0 0.3
 rxp x0 xp 50
 rxn x0 xn 50
 
-* bias and replica
-Xbias ibias ng bp bs bsp nd code0 code1 code2 code3 code4 code5 code6 pd vdda 0 bias
+* PD into the VDDA domain, bias and replica
+Xpdshift pd pda vddd vdda 0 pd_shifter
+Xbias ibias ng bp bs bsp nd code0 code1 code2 code3 code4 code5 code6 pda vdda 0 bias
 * The replica enable keeps its bench OR gate, second input low, so that the enable edges of the
 * calibration keep their timing.
 XGren ren cal_en 0 vddd_sw 0 sg13g2_or2_1
@@ -52,12 +53,12 @@ Xrep clk_g ren rlin ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14
 Xrline rlin ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 bs bsp vdda 0 delayline
 
 * P and N lines with their monostables and sinks
-Xmonop trigp op15 linp pulsep pd vdda 0 monostable
+Xmonop trigp op15 linp pulsep pda vdda 0 monostable
 Xlinep linp op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 bs bsp vdda 0 delayline
-Xsinkp xp pulsep ng nd pd vdda 0 sink
-Xmonon trign on15 linn pulsen pd vdda 0 monostable
+Xsinkp xp pulsep ng nd pda vdda 0 sink
+Xmonon trign on15 linn pulsen pda vdda 0 monostable
 Xlinen linn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 bs bsp vdda 0 delayline
-Xsinkn xn pulsen ng nd pd vdda 0 sink
+Xsinkn xn pulsen ng nd pda vdda 0 sink
 
 * power block and logic; the logic's sampler inputs are held low
 Xpower pd clk clk_g rst_n ld0 ld1 ld2 ld3 ld4 ldv dout0 dout1 dout2 dout3 dout4 dvalid

@@ -10,6 +10,7 @@ Each side is one PFM loop. The input drives an rppd resistor into a cap_cmim cap
  VINN --R--+-- X_N ... the same loop on N ...                       taps_N ------------> sampler_N --+--> logic --> DOUT[4:0], DVALID
  CLK --[NAND with PD]--> clk_g --> samplers, replica flip-flop, logic (on VDDD_SW behind a header)    |    (held low in PD)
  IBIAS --> bias: sink gate line, comparator tails, dump follower, 7-bit starving DAC <-- code[6:0] -----+
+ PD (VDDD level) --[level shifter]--> PD at the VDDA level: comparators, monostables, sinks, bias
 ```
 
 ## Results

@@ -23,7 +23,7 @@ While PD is low, each loop fires whenever its X node is above VTHR and its line 
 
 PD must be high while VDDA, VDDD, IBIAS, VTHR and CLK come up, because the logic is only reset by PD. When PD falls, the header brings up VDDD_SW, the always-on domain releases the logic's reset on the 16th clock edge, and the logic calibrates T_p to one clock period with a 7-bit SAR on the starving DAC (8 cycles a bit, so that the bias lines settle between trials). The code is then frozen until the next power-down. DVALID rises 68 cycles after the reset release, 84 cycles (168 ns) after PD falls, which covers calibration, the settling of the loops at full scale and the pipeline.
 
-When PD rises, the header opens VDDD_SW, the clock gate stops CLK at the pin, the comparator tails, dump paths and starving DAC are cut, and every delay-line stage drives its tap to a rail. DOUT and DVALID are held low on VDDD. IBIAS keeps flowing into its diode, so the sink gate line stays biased and the wake-up does not wait for it.
+PD reaches the loops and the bias through a level shifter into the VDDA domain, so VDDA and VDDD may each lie anywhere in their range, either one above the other. When PD rises, the header opens VDDD_SW, the clock gate stops CLK at the pin, the comparator tails, dump paths and starving DAC are cut, and every delay-line stage drives its tap to a rail. DOUT and DVALID are held low on VDDD. IBIAS keeps flowing into its diode, so the sink gate line stays biased and the wake-up does not wait for it.
 
 ## Blocks
 
@@ -34,12 +34,13 @@ When PD rises, the header opens VDDD_SW, the clock gate stops CLK at the pin, th
 | `monostable` | trig o15 lin pulse pd vdda vss | lockout (idle = T XNOR o15), toggle flip-flop reset in PD, line driver, pulse = T XOR o15 |
 | `delayline` | in o1..o15 bs bsp vdda vss | 15 stages starved on both sides, each tap buffered by one isolation inverter |
 | `sink` | x pulse ng nd pd vdda vss | 26/2 um NMOS sink steered between X and a dump node held near X by a follower, whose drain switch opens in PD |
-| `bias` | ibias ng bp bs bsp nd code0..6 pd vdda vss | IBIAS diode and gate-line filter, comparator tail line, dump follower gate, one steered 7-bit starving DAC and one pair of bias diodes for the P, N and replica lines |
+| `bias` | ibias ng bp bs bsp nd code0..6 pd vdda vss | IBIAS diode and gate-line filter, comparator tail line, dump follower gate, one steered 7-bit starving DAC, whose ground switches are held off in PD whatever the code pins' level, and one pair of bias diodes for the P, N and replica lines |
+| `pd_shifter` | pd pda vddd vdda vss | inverter on VDDD and a cross-coupled latch on VDDA, which draws no current in either state at any pair of supply levels, buffered into the PD gates of both loops and the bias |
 | `replica` | clk en lin o1..o15 early vddd_sw vdda vss | clock gate closed after calibration; counter that launches a rising edge into a third delay line once in three cycles; arbiter between o15 (through two buffers) and the next counter output (through an RC low-pass and a buffer), captured half a period later; taps 1 to 14 loaded as a sampler loads a loop tap (`tapload`: the flip-flop's D input pair and the 4.5 fF tap wire) |
 | `sampler` | t1..t15 q1..q15 clk vddd_sw vss | 15 kit flip-flops on VDDD_SW |
 | `power` | pd clk clk_g rst_n ld0..4 ldv dout0..4 dvalid vddd vddd_sw vss | hv PMOS header, NAND clock gate, 16-edge reset release, output isolation; the header and clock gates are its part `power_switch` |
 
-The three lines share their bias lines, and each of their taps carries the same load, so the replica's delay at the calibrated code is the loops' delay up to the mismatch of their own stages. A tap's load reaches the line through its isolation inverter's gate-drain capacitance: loops whose taps were left open ran 5 % slower than those with their samplers. The levels `loop`, `loops` and `core` join the blocks, and the logic (`rtl/pfm_logic.sv`) runs beside them in the benches through ngspice's d_cosim with Icarus.
+The three lines share their bias lines, and each of their taps carries the same load, so the replica's delay at the calibrated code is the loops' delay up to the mismatch of their own stages. A tap's load reaches the line through its isolation inverter's gate-drain capacitance: loops whose taps were left open ran 5 % slower than those with their samplers. The levels `loop`, `loops` and `core` join the blocks (`loops` holds the level shifter), and the logic (`rtl/pfm_logic.sv`) runs beside them in the benches through ngspice's d_cosim with Icarus.
 
 ## Specification and results
 

@@ -245,3 +245,10 @@ The transistor SNDR records of 1024 and 2048 samples read 47.6 to 54.4 dB over c
 | 16384 | 317 | 62.13 dB | +0.08 dB | 0.53 dB | 61.24 to 62.96 dB |
 
 With 1024 samples the window's lobes around DC and the tone take 9 of the band's 21 bins, where shaped noise is low, so a reading stands about 0.9 dB high and scatters with 2.2 dB of standard deviation; the mean noise of four records of 1024 narrows that to 1.1 dB (`--records 4`), and of eight to 0.8 dB. A single record of either length therefore cannot show that a step or a tolerance moves the figure by less than 0.5 dB; that needs records of about 16,384 samples or the mean of several records. A rectangular window is no way out for the loops' codes: on the CI record at tt (clean-clone CI of d59b9cf, 47.41 dB with Blackman-Harris) it read 31.8 dB, because the codes carry strong content far above the band, 16 to 17 dB over first-order shaping from bin 80 up, whose slow sidelobes fall into the band. That record also holds H3 at -49.9 dBc, which alone limits it to about 50 dB, and does not scatter with the record as noise does. Records at 20 ps and 10 ps with 1024 and 2048 samples, and at a relative tolerance of 1e-4, were started beside the CIs and stopped unfinished; none is reported.
+
+## Power-down current with VDDA above VDDD
+With VDDA and VDDD each at both ends of their range, the powerdown bench at ff_hot (`signoff sim ... powerdown --corner ff_hot`, window 150 to 250 ns) read 24.0 uA at VDDA 1.32 V and VDDD 1.08 V against the 2 uA limit, and 0.69 to 1.86 uA at the other three pairs. PD entered the loops at the VDDD level and drove VDDA-side PMOS switches and inverters, which a high of 1.08 V leaves 0.24 V short of off. A level shifter (`pd_shifter`, inside `loops`) now brings PD into the VDDA domain, and that alone gave 5.63 uA, 5.47 uA of it on VDDA.
+
+The rest came from the code pins. In power-down the logic holds code 64, so code6 stood at 1.08 V on the gate of the 8 um bs switch of the DAC's top bit, while bs is pulled to VDDA there, and the bit's ground switch was on. The same run with the co-simulated logic's outputs at the VDDA level read 1.75 uA on VDDA. The inverters that drive the ground switches are now NAND gates with pdb, so every ground switch is off in power-down whatever the code pins carry. The bench then read 1.49, 1.53, 1.92 and 1.95 uA at VDDA and VDDD of 1.08 and 1.08, 1.08 and 1.32, 1.32 and 1.08, and 1.32 and 1.32 V.
+
+The last figure was 1.86 uA before the change. PD now reaches the monostables about 0.4 ns after the pin, and the edge that the bench catches in flight at entry leaves the line as a second short pulse, so X ends 20 mV lower (0.419 V against 0.439 V at 64 ns). X then recovers through R C (40 ns), and the comparator pair's leakage follows it, so the window averages more of that decay. Over the last 25 ns of the window VDDA read 1.659 uA against 1.664 uA before.
