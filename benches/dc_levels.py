@@ -42,10 +42,10 @@ def stop_time(window=WINDOW_CYCLES):
 # 1.3 % longer than at 20 ps (tt); at 100 ps they ran 2.9 % longer, and single widths scattered by
 # 1.5 %, which moves the code.
 STEP = "50p"
-# A 100 ps largest step in the level runs, whose mean duty the loop's charge balance sets: against
-# 20 ps their duty differences moved by at most 0.12 % of span and the linearity read 0.07 to 0.08 %
-# of span higher, in half the run time (doc/failures.md, level runs at a 100 ps step).
-LEVEL_RUN_STEP = "100p"
+# The level runs take the same 50 ps limit. At 100 ps, which costs about a fifth less, the +0 %
+# level at ss_cold stopped on a time step too small where both loops and the clock switched at
+# once (doc/failures.md, level runs at a 100 ps step).
+LEVEL_RUN_STEP = "50p"
 
 
 def level_name(percent):

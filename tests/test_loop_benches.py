@@ -68,7 +68,7 @@ def test_level_deck_starts_idle_then_steps_to_the_level():
     assert text.index(".nodeset v(xloops.xloopp.x)=0.44") < text.index(".control")
     assert "vlevp inp0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.315000)" in text
     assert "vlevn inn0 0 pwl(0 0.29 2e-09 0.29 3e-09 0.585000)" in text
-    assert "tran 100p 4.7e-07 0 100p" in text
+    assert "tran 50p 4.7e-07 0 50p" in text
     assert "tran 20p 4.7e-07 0 20p" in dc_levels.level_deck(env, 45, 77, "", step="20p")
 
 
@@ -94,8 +94,8 @@ def level_steps(monkeypatch, argv):
 
 def test_level_runs_take_their_own_step(monkeypatch):
     # trim search, operating point (no transient), then the five levels
-    assert level_steps(monkeypatch, []) == ["50p", None] + ["100p"] * 5
-    assert level_steps(monkeypatch, ["--step", "20p", "--level-step", "50p"]) == ["20p", None] + ["50p"] * 5
+    assert level_steps(monkeypatch, []) == ["50p", None] + ["50p"] * 5
+    assert level_steps(monkeypatch, ["--step", "20p", "--level-step", "100p"]) == ["20p", None] + ["100p"] * 5
 
 
 def test_op_deck_holds_the_whole_power_block_at_the_quiet_inputs():

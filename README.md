@@ -95,4 +95,4 @@ make crossed
 
 ## Open items
 
-The real-number model, the SNDR rows that need it, the OpenROAD flow of the logic, the drawn core and the planted faults of the model, the layout and the logic are not built yet. On transistors, T_p after the trim search misses the 1.05 ceiling in three of the five ss_cold mismatch samples (1.056 to 1.072 Ts) and the 0.98 floor in one ff_hot sample (0.967 Ts on P, 0.976 Ts on N). The comparator tail misses its row at one ss_cold sample, so neither entry of the planted tail fault is caught, and the sink charge misses at ff_hot. Several blocks miss rows at the crossed corners (`make crossed`). Each stands in `signoff/pending` with its figure and reason, and CI prints that list.
+The real-number model, the SNDR rows that need it, the OpenROAD flow of the logic, the drawn core and the planted faults of the model, the layout and the logic are not built yet. On transistors, T_p after the trim search misses the 1.05 ceiling in two of the five ss_cold mismatch samples (1.051 to 1.069 Ts). The comparator tail misses its row at one ss_cold and one ff_hot sample, so neither entry of the planted tail fault is caught, and the sink charge misses at ff_hot. Several blocks miss rows at the crossed corners (`make crossed`). Each stands in `signoff/pending` with its figure and reason, and CI prints that list.

@@ -233,6 +233,8 @@ No level refired. The pulses run 2 % longer at 100 ps than at 20 ps, but the mea
 
 The clean-clone CI of c5861eb, the first with the level runs at 100 ps, ended SIGNOFF OPEN with exit 0 in 3,321 s, and its runs took 422 CPU minutes (sign-off 55.0 minutes of wall time); that of c53d0b8, which adds only `tools/sndr_spread.py` and its tests, took 3,234 s and 415 CPU minutes (53.5 minutes), against 3,822 s and 481 for d59b9cf. The level runs took 102 CPU minutes against 117, and the linearity read 0.129, 0.0636 and 0.2136 % at tt, ss_cold and ff_hot, as in the table above. The runs that the change did not touch also took less (offset 81 and 87 against 96, wakeup 37 and 41 against 45), so part of the saving is the machine's from run to run. Both runs are within the budget of 450 CPU minutes and 60 minutes on eight cores. This was the third change made for the budget.
 
+In the clean-clone CI of 5dd6320, which replaced the bias block's code inverters by NAND gates with pdb (see power-down current with VDDA above VDDD), the +0 % level at ss_cold stopped at 15.18 ns on a time step too small, where both loops fired on the same clock edge. The node that ngspice named moved with the deck's details (code1, cal_en or pd), and the run stopped at the same instant with a wire load on the code pins and with the NAND inputs swapped, so the circuit did not cause it. The same deck ran through at a 50 ps limit (173 s of CPU alone) and with Gear integration at 100 ps (189 s). The level runs are back at 50 ps, where every CI before the 100 ps change ran all fifteen levels.
+
 ## Single SNDR records scatter by more than the step moves them
 The transistor SNDR records of 1024 and 2048 samples read 47.6 to 54.4 dB over corners, steps and records. `python3 tools/sndr_spread.py` (seed 1, 400 readings a length) reads records of a -6 dBFS coherent tone near 2 MHz over first-differenced uniform error of one code, the shape of the loops' quantization noise, with the benches' own spectrum (4-term Blackman-Harris, 10 MHz band). The true SNDR of that noise is 62.05 dB:
 
