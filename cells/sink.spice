@@ -1,9 +1,9 @@
 * Steered current sink
 .subckt sink x pulse ng nd pd vdda vss
-* 13x the 2u/2u bias diode gives 150 uA at 0.27 V drain, long for 1/f noise and matching
+* 13x the 2u/2u bias diode, 144 to 146 uA into X at 0.3 V over the corners, long for 1/f noise and matching
 XM0 d ng vss vss sg13_lv_nmos w=26u l=2u ng=6 as=4.4p ad=4.4p ps=17.2u pd=17.2u
 
-* steering pair, below 30 mV drop at 150 uA
+* steering pair, below 30 mV drop at the sink current
 XMx d pulse x vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.3p ad=1.3p ps=5.66u pd=5.66u
 XMd d pulseb dump vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.3p ad=1.3p ps=5.66u pd=5.66u
 XMip pulseb pulse vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
