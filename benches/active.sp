@@ -7,6 +7,7 @@ Active power converting at mid-scale
 
 .param vinp=0.45 vinn=0.45
 .include benches/include/stimulus.spice
+.include benches/include/clock.spice
 vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)
 rpd pd0 pd 50
 

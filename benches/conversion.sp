@@ -8,6 +8,7 @@ Conversion at +50 % of full scale
 * +50 % of full scale, +-0.075 V about 0.45 V
 .param vinp=0.525 vinn=0.375
 .include benches/include/stimulus.spice
+.include benches/include/clock.spice
 
 * power-down released at 2 ns
 vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)

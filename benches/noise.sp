@@ -1,5 +1,6 @@
 Noise estimate at mid-scale
 .include benches/include/stimulus.spice
+.include benches/include/clock.spice
 .param vinp=0.45 vinn=0.45
 vpd pd 0 0
 vcode code 0 0

@@ -7,6 +7,7 @@ Power-down current entered from conversion
 
 .param vinp=0.45 vinn=0.45
 .include benches/include/stimulus.spice
+.include benches/include/clock.spice
 
 * release at 2 ns, then power-down again with an edge in flight: the transient stops on the first
 * P pulse after 40 ns, and vpdin steps PD back up while that pulse is high. A fixed entry time

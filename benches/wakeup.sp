@@ -5,6 +5,12 @@ Wake-up at +50 % of full scale
 
 .param vinp=0.525 vinn=0.375
 .include benches/include/stimulus.spice
+.include benches/include/clock.spice
+
+* release at 2 ns
+vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)
+rpd pd0 pd 50
+
 .include benches/include/loops_run.spice
 
 .control

@@ -7,6 +7,7 @@ Wake-up at -100 % of full scale
 
 .param vinp=0.3 vinn=0.6
 .include benches/include/stimulus.spice
+.include benches/include/clock.spice
 .include benches/include/wakeup_run.spice
 .control
 shell python3 $ROOT/tools/run_cpu.py wakeup_full_neg

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, a reading of the first circuit with its CI waveforms added V1 to V6 and W1 to W5, a reading of the corner and mismatch work added L1 to L8 and M1 to M5, and a power-down run at both supplies' ends added P1. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
+The plan of the converter was read by reviewers who had no part in it, and each fault they could show with a failing case was fixed in the plan before any circuit was drawn. A second reading of the plan added the cases marked S1 to S3, a reading of the first circuit with its CI waveforms added V1 to V6 and W1 to W5, a reading of the corner and mismatch work added L1 to L8 and M1 to M5, and a power-down run at both supplies' ends and a power-up run added P1 and P2. The table gives each case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* are not yet covered and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,8 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - high
      - ``pd_shifter`` to VDDA; DAC ground switches gated with PD.
      - ``powerdown`` at both supplies' ends, ``pd_shifter`` rows.
+   * - P2
+     - PD released 100 ns after power-up at ss_cold left the gate line 293 mV low, the SAR froze code 1 and settling missed by 16 % of span.
+     - high
+     - The datasheet asks for PD high 1 us after power-up.
+     - ``powerup`` at every corner.

@@ -61,7 +61,7 @@ WHOLE_POWER_NETS = ("rst_n", "dout0", "dout1", "dout2", "dout3", "dout4", "dvali
 def circuit(inp="vinp", inn="vinn", code=MIDSCALE, cal=1, wake=1, whole_power=False, reltol=RELTOL):
     """Sources and the loops level for a trim search followed by a measurement.
 
-    The deck includes the stimulus, which gives vdda, vddd, ibias, vthr and the clock on node clk.
+    The deck includes the stimulus, which gives vdda, vddd, ibias and vthr, and the clock on node clk.
     inp and inn are the loop inputs, which the loops convert from the release on, through the
     search too. code, cal and wake set the starting code, the replica's enable and whether
     power-down is released at 2 ns (1) or the loops are active from the operating point (0).
@@ -137,7 +137,7 @@ def head(env, title, inp="inp", inn="inn", vinp=0.45, vinn=0.45, **controls):
         benchkit.levels("loop", "loops"),
         circuit(inp=inp, inn=inn, **controls),
         f".param vinp={vinp} vinn={vinn}",
-        benchkit.include("stimulus"),
+        benchkit.include("stimulus", "clock"),
     ]
 
 

@@ -1,7 +1,4 @@
-* Loops, bias, replica, power block and logic without the samplers, released at 2 ns
-vpd pd0 0 pwl(0 {vddd} 2n {vddd} 2.05n 0)
-rpd pd0 pd 50
-
+* Loops, bias, replica, power block and logic without the samplers
 * The sampler inputs of the logic are held low, because this bench carries no samplers.
 Xloops vinp vinn vthr ibias pd clk_g cal_en early code0 code1 code2 code3 code4 code5 code6
 + op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15

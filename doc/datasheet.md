@@ -21,9 +21,9 @@ Pembroke-Pulse converts a pseudo-differential input of 0.6 Vpp differential full
 
 While PD is low, each loop fires whenever its X node is above VTHR and its line is idle. The mean duty of each side is D = (Vin - <Vx>) / (R I), which rests at 25.2 to 28.5 % and swings by 23.4 to 26.3 % at full scale over the corners, so the gain of DOUT moves by as much (12 %). DOUT is registered on the rising edge of CLK, three cycles after the sampler edge that closes the counted period.
 
-PD must be high while VDDA, VDDD, IBIAS, VTHR and CLK come up, because the logic is only reset by PD. When PD falls, the header brings up VDDD_SW, the always-on domain releases the logic's reset on the 16th clock edge, and the logic calibrates T_p to one clock period with a 7-bit SAR on the starving DAC (8 cycles a bit, so that the bias lines settle between trials). The code is then frozen until the next power-down. DVALID rises 68 cycles after the reset release, 84 cycles (168 ns) after PD falls, which covers calibration, the settling of the loops at full scale and the pipeline.
+PD must be high while VDDA, VDDD, IBIAS, VTHR and CLK come up, because the logic is only reset by PD. After VDDA, VDDD and IBIAS are up, keep PD high for at least 1 us, because the sink gate line is charged by IBIAS alone. Released 1 us after a 1 ns ramp of the supplies, IBIAS, VTHR and the inputs, the SAR froze the code that it finds after a settled power-down at tt and ss_cold and one code below it at ff_hot. Released after 100 ns at ss_cold, it froze code 1 against 49, and the first eight N-side pulses after DVALID missed their settled duty by 16 % of span (`powerup` bench). When PD falls, the header brings up VDDD_SW, the always-on domain releases the logic's reset on the 16th clock edge, and the logic calibrates T_p to one clock period with a 7-bit SAR on the starving DAC (8 cycles a bit, so that the bias lines settle between trials). The code is then frozen until the next power-down. DVALID rises 68 cycles after the reset release, 84 cycles (168 ns) after PD falls, which covers calibration, the settling of the loops at full scale and the pipeline.
 
-PD reaches the loops and the bias through a level shifter into the VDDA domain, so VDDA and VDDD may each lie anywhere in their range, either one above the other. When PD rises, the header opens VDDD_SW, the clock gate stops CLK at the pin, the comparator tails, dump paths and starving DAC are cut, and every delay-line stage drives its tap to a rail. DOUT and DVALID are held low on VDDD. IBIAS keeps flowing into its diode, so the sink gate line stays biased and the wake-up does not wait for it.
+PD reaches the loops and the bias through a level shifter into the VDDA domain, so VDDA and VDDD may each lie anywhere in their range, either one above the other. When PD rises, the header opens VDDD_SW, the clock gate stops CLK at the pin, the comparator tails, dump paths and starving DAC are cut, and every delay-line stage drives its tap to a rail. DOUT and DVALID are held low on VDDD. IBIAS keeps flowing into its diode, so the sink gate line stays biased and a later wake-up does not wait for it.
 
 ## Blocks
 

@@ -254,3 +254,19 @@ With VDDA and VDDD each at both ends of their range, the powerdown bench at ff_h
 The rest came from the code pins. In power-down the logic holds code 64, so code6 stood at 1.08 V on the gate of the 8 um bs switch of the DAC's top bit, while bs is pulled to VDDA there, and the bit's ground switch was on. The same run with the co-simulated logic's outputs at the VDDA level read 1.75 uA on VDDA. The inverters that drive the ground switches are now NAND gates with pdb, so every ground switch is off in power-down whatever the code pins carry. The bench then read 1.49, 1.53, 1.92 and 1.95 uA at VDDA and VDDD of 1.08 and 1.08, 1.08 and 1.32, 1.32 and 1.08, and 1.32 and 1.32 V.
 
 The last figure was 1.86 uA before the change. PD now reaches the monostables about 0.4 ns after the pin, and the edge that the bench catches in flight at entry leaves the line as a second short pulse, so X ends 20 mV lower (0.419 V against 0.439 V at 64 ns). X then recovers through R C (40 ns), and the comparator pair's leakage follows it, so the window averages more of that decay. Over the last 25 ns of the window VDDA read 1.659 uA against 1.664 uA before.
+
+## Wake-up soon after power-up
+The datasheet asked only that PD be high while the supplies, IBIAS, VTHR and CLK come up. The `powerup` bench ramps VDDA, VDDD, IBIAS, VTHR and the inputs (+50 % of full scale) from zero in 1 ns with no initial condition, with PD high at the VDDD level from the start, and releases PD a hold time after the ramp. With 100 ns of hold at ss_cold (`signoff sim ... powerup --corner ss_cold --at hold=...`) DVALID rose 166.4 ns after the release, but the SAR froze code 1 against 49 after a settled power-down (wakeup bench, clean-clone CI of 4210b09), and the first eight N-side pulses after DVALID missed their settled duty by 16.1 % of span against the 2 % of the wake-up row. The sink gate line stood 293 mV below its value at the end of the run when PD fell, because only the 10 uA of IBIAS charges its 20 kOhm and 4 pF and the sink and mirror gates. Once charged it stays biased through every later power-down, so the wake-up benches, which start from a power-down operating point, never saw it.
+
+| Hold at the corner | Gate line short at release | Frozen code (settled wake-up) | Settling (% of span) |
+|---|---|---|---|
+| 100 ns, ss_cold | 293 mV | 1 (49) | 16.05 |
+| 700 ns, ss_cold | 12.4 mV | 45 (49) | 0.45 |
+| 1 us, ss_cold | 1.4 mV | 49 (49) | 0.11 |
+| 1.5 us, ss_cold | -0.8 mV | 49 (49) | 0.07 |
+| 700 ns, tt | 9.7 mV | 105 (105) | 0.20 |
+| 1 us, tt | 2.7 mV | 105 (105) | 0.07 |
+| 700 ns, ff_hot | 7.8 mV | 113 (114) | 0.04 |
+| 1 us, ff_hot | -0.1 mV | 113 (114) | 0.08 |
+
+The datasheet now asks for PD to stay high 1 us after VDDA, VDDD and IBIAS are up, and the bench holds that time at every corner. The circuit is unchanged. The run takes about 650 s of CPU at ss_cold, of which the hold with the step limit released costs about 250 s.
