@@ -151,7 +151,7 @@ The plan of the converter was read by reviewers who had no part in it, and each 
      - The whole run took about 470 CPU-minutes, a third of it in ``offset`` with the co-simulated SAR, and extraction, the model's block runs and the flow are still to come.
      - high
      - ``offset`` finds its code by the trim search with both loops converting instead of the co-simulated SAR and power block; one row ties the search to the SAR; the trim circuit of the loop benches holds the power block's supply switch and clock gates (``power_switch``) without its reset counter and output isolation, which cost 30 % of a release's run time and have no path to the loops (the DC level runs start from a nodeset of the whole block's operating point); ``dc_levels`` at tt, the sign-off's first run, starts the ``sndr_tran`` record beside its own runs, the comparator bench's loop shapes run without the idle stretches that its 10 ps step made as costly as the shapes, and the DC level runs took a 100 ps step limit until a level at ss_cold stopped on a time step too small, and are back at 50 ps; CI prints each run's CPU time, from a line that every deck prints through ``tools/run_cpu.py`` and every command bench through ``tools/benchkit.py``.
-     - ``make test`` prints the CPU table of every configuration (``tools/cpu_table.py``), and the README records the last one: 251 CPU-minutes and 32.5 minutes of sign-off in the clean-clone CI of 4210b09.
+     - ``make test`` prints the CPU table of every configuration (``tools/cpu_table.py``), and the README records the last one: 310 CPU-minutes and 44.6 minutes of sign-off in the clean-clone CI of 58848fa.
    * - L7
      - ``calibration_drift`` moved from 0.64 % to 0.90 % (limit 1 %) when only the order of the deck's elements changed.
      - medium
